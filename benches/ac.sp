@@ -1,0 +1,53 @@
+* Matkap frequency response
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/matkap_core.spice
+.include $ROOT/benches/fixtures/core.sp
+
+.param rngv=0 pdv=1 holdv=0
+vip ipsrc 0 dc 1.0 ac 0.5
+vin insrc 0 dc 1.0 ac -0.5
+
+.control
+set num_threads=1
+
+* Settle the operating point by a pseudo-transient, because Newton alone does not converge in the narrow range
+optran 0 0 0 50n 200u 0
+
+* Sweep both ranges on the same mismatch sample
+foreach range 0 1
+  alterparam rngv=$range
+  reset
+  ac dec 100 50 5e6
+  let h = mag(v(outp)-v(outn))
+  let hdb = db(h)
+  let phase = 180/pi*cph(v(outp)-v(outn))
+  if $range = 0
+    let f0 = 50e3
+  else
+    let f0 = 5e3
+  end
+  let flow = f0/100
+  meas ac glow find hdb at=$&flow
+  let g3 = glow - 3
+  meas ac f3 when hdb=$&g3 fall=1
+  meas ac f90 when phase=-90 fall=1
+  meas ac h90 find h at=$&f90
+  let q = h90/(10^(glow/20))
+  if $range = 0
+    set cutwide = $&f3
+    set qwide = $&q
+  else
+    set cutnarrow = $&f3
+    set qnarrow = $&q
+  end
+end
+
+let ratio = $cutnarrow/$cutwide
+echo "cutoff_wide_hz = $cutwide"
+echo "cutoff_narrow_hz = $cutnarrow"
+echo "ratio = $&ratio"
+echo "q_wide = $qwide"
+echo "q_narrow = $qnarrow"
+.endc
+.end

@@ -1,0 +1,46 @@
+* Matkap powered-down supply current, clock running
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/matkap_core.spice
+.include $ROOT/spice/matkap.spice
+.include $ROOT/benches/fixtures/top.sp
+
+.param vddlon=1 iref=10u
+
+* The clock keeps running through power-down, so the clock gate is exercised
+vclk clksrc 0 pulse(0 {vddl*vddlon} 0.1u 1n 1n 49n 100n)
+vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl*vddlon})
+ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl*vddlon} 4.5u {vddl*vddlon} 4.501u 0)
+vrange rangesrc 0 0
+vip ipsrc 0 1.0
+vin insrc 0 1.0
+
+.control
+set num_threads=1
+
+* Wake, lower en, then average over 20 whole clock cycles
+tran 0.1u 8u 0 0.5u uic
+let isup = -(i(vdd) + i(vddl))
+meas tran ion avg isup from=6u to=8u
+set pdon = $&ion
+
+* Repeat with vddl absent
+alterparam vddlon=0
+reset
+tran 0.1u 8u 0 0.5u uic
+let isup = -(i(vdd) + i(vddl))
+meas tran ioff avg isup from=6u to=8u
+set pdoff = $&ioff
+
+let pdvddl = 1e6*$pdon
+let pdnovddl = 1e6*$pdoff
+echo "pd_vddl_ua = $&pdvddl"
+echo "pd_novddl_ua = $&pdnovddl"
+if pdvddl > pdnovddl
+  let pdua = pdvddl
+else
+  let pdua = pdnovddl
+end
+echo "pd_ua = $&pdua"
+.endc
+.end

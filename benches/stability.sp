@@ -1,0 +1,163 @@
+* Matkap loop stability by voltage injection at each OTA output
+.include $ROOT/spice/matkap_core.spice
+
+.param rngv=0 holdv=0
+
+* The biquad is wired here with an injection source between each OTA output and its loads
+.subckt biquad_probe vdd vss inp inn outp outn vcm ib1 ib2 ibm1 ibm2 ibm3 ibm4 rng rngb hold holdb
+xrinp inp s1p vss rppd w=0.5u l=622u m=1 b=0
+xrinn inn s1n vss rppd w=0.5u l=622u m=1 b=0
+xota1 vdd vss s1p s1n x1p x1n vcm ib1 ota
+vj1p x1p v1p dc 0 ac 0
+vj1n x1n v1n dc 0 ac 0
+xm1p vdd vss v1p s1n s1n vcm ibm1 rng rngb hold holdb mult
+xm1n vdd vss v1n s1p s1p vcm ibm2 rng rngb hold holdb mult
+xrqp v1n s1p vss rppd w=0.5u l=467u m=1 b=0
+xrqn v1p s1n vss rppd w=0.5u l=467u m=1 b=0
+xr12p v1p s2p vss rppd w=0.5u l=622u m=1 b=0
+xr12n v1n s2n vss rppd w=0.5u l=622u m=1 b=0
+xota2 vdd vss s2p s2n x2p x2n vcm ib2 ota
+vj2p x2p outp dc 0 ac 0
+vj2n x2n outn dc 0 ac 0
+xm2p vdd vss outp s2n ns2n vcm ibm3 rng rngb hold holdb mult
+xm2n vdd vss outn s2p s2p vcm ibm4 rng rngb hold holdb mult
+xr21p outp s1n vss rppd w=0.5u l=622u m=1 b=0
+xr21n outn s1p vss rppd w=0.5u l=622u m=1 b=0
+
+* Break of the summing-node loop of one multiplier, at its sense gate
+vjs s2n ns2n dc 0 ac 0
+.ends biquad_probe
+
+* Supplies, bias currents from the bias cell, static controls
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vss vss 0 0
+vcm vcm 0 1.0
+iref iref 0 10u
+vpdn pdn 0 {vdd}
+vpd pd 0 0
+vrng rng 0 {rngv*vdd}
+vrngb rngb 0 {(1-rngv)*vdd}
+vhold hold 0 {holdv*vdd}
+vholdb holdb 0 {(1-holdv)*vdd}
+xbias vdd vss vddl iref pdn pd ib1 ib2 ibm1 ibm2 ibm3 ibm4 bias_ok bias
+vip ipsrc 0 1.0
+vin insrc 0 1.0
+rip ipsrc inp 1k
+rin insrc inn 1k
+xbq vdd vss inp inn outp outn vcm ib1 ib2 ibm1 ibm2 ibm3 ibm4 rng rngb hold holdb biquad_probe
+clp outp 0 2p
+cln outn 0 2p
+
+.control
+set num_threads=1
+optran 0 0 0 50n 200u 0
+set worstdm = 180
+set worstcm = 180
+set worstn = 180
+
+* Wide, narrow and hold configurations
+foreach mode 0 1 2
+  if $mode = 0
+    alterparam rngv=0
+    alterparam holdv=0
+  end
+  if $mode = 1
+    alterparam rngv=1
+    alterparam holdv=0
+  end
+  if $mode = 2
+    alterparam rngv=0
+    alterparam holdv=1
+  end
+  reset
+  op
+
+  * Each integrator, differential then common mode
+  foreach stage 1 2
+    foreach kind 0 1
+      alter @v.xbq.vj1p[acmag] = 0
+      alter @v.xbq.vj1n[acmag] = 0
+      alter @v.xbq.vj2p[acmag] = 0
+      alter @v.xbq.vj2n[acmag] = 0
+      if $stage = 1
+        alter @v.xbq.vj1p[acmag] = 0.5
+        if $kind = 0
+          alter @v.xbq.vj1p[acphase] = 0
+          alter @v.xbq.vj1n[acmag] = 0.5
+          alter @v.xbq.vj1n[acphase] = 180
+        else
+          alter @v.xbq.vj1n[acmag] = 0.5
+          alter @v.xbq.vj1n[acphase] = 0
+        end
+      else
+        alter @v.xbq.vj2p[acmag] = 0.5
+        if $kind = 0
+          alter @v.xbq.vj2n[acmag] = 0.5
+          alter @v.xbq.vj2n[acphase] = 180
+        else
+          alter @v.xbq.vj2n[acmag] = 0.5
+          alter @v.xbq.vj2n[acphase] = 0
+        end
+      end
+      ac dec 40 1e3 100e6
+      if $stage = 1
+        let xp = v(xbq.x1p)
+        let xn = v(xbq.x1n)
+        let yp = v(xbq.v1p)
+        let yn = v(xbq.v1n)
+      else
+        let xp = v(xbq.x2p)
+        let xn = v(xbq.x2n)
+        let yp = v(outp)
+        let yn = v(outn)
+      end
+      if $kind = 0
+        let loop = -(xp - xn)/(yp - yn)
+      else
+        let loop = -(xp + xn)/(yp + yn)
+      end
+      let lmag = db(loop)
+      let lph = 180/pi*cph(loop)
+      meas ac fc when lmag=0 fall=1
+      meas ac phc find lph at=$&fc
+      let pm = 180 + phc
+      let fcmhz = fc/1e6
+      echo "mode $mode stage $stage kind $kind crossover_mhz = $&fcmhz pm = $&pm"
+      if $kind = 0
+        if pm < $worstdm
+          set worstdm = $&pm
+        end
+      else
+        if pm < $worstcm
+          set worstcm = $&pm
+        end
+      end
+    end
+  end
+
+  * Summing-node loop of one multiplier, broken at its sense gate
+  alter @v.xbq.vj1p[acmag] = 0
+  alter @v.xbq.vj1n[acmag] = 0
+  alter @v.xbq.vj2p[acmag] = 0
+  alter @v.xbq.vj2n[acmag] = 0
+  alter @v.xbq.vjs[acmag] = 1
+  ac dec 40 1e3 100e6
+  let loop = -v(xbq.s2n)/v(xbq.ns2n)
+  let lmag = db(loop)
+  let lph = 180/pi*cph(loop)
+  meas ac fc when lmag=0 fall=1
+  meas ac phc find lph at=$&fc
+  let pm = 180 + phc
+  let fcmhz = fc/1e6
+  echo "mode $mode summing-node loop crossover_mhz = $&fcmhz pm = $&pm"
+  if pm < $worstn
+    set worstn = $&pm
+  end
+  alter @v.xbq.vjs[acmag] = 0
+end
+echo "mult_n_pm_deg = $worstn"
+echo "ota_dm_pm_deg = $worstdm"
+echo "ota_cm_pm_deg = $worstcm"
+.endc
+.end

@@ -1,0 +1,20 @@
+* Matkap active supply current
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/matkap_core.spice
+.include $ROOT/benches/fixtures/core.sp
+
+.param rngv=0 pdv=1 holdv=0
+vip ipsrc 0 1.0
+vin insrc 0 1.0
+
+.control
+set num_threads=1
+optran 0 0 0 50n 200u 0
+tran 0.1u 20u
+let isup = -(i(vdd) + i(vddl))
+meas tran iavg avg isup from=10u to=20u
+let activema = 1000*iavg
+echo "active_ma = $&activema"
+.endc
+.end

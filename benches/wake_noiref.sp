@@ -1,0 +1,33 @@
+* Matkap wake-up with iref absent
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/matkap_core.spice
+.include $ROOT/spice/matkap.spice
+.include $ROOT/benches/fixtures/top.sp
+
+.param vddlon=1 iref=0
+
+* Burst clock of 42 cycles from just before en, stopped soon after ready
+vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
+vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl})
+ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl})
+vrange rangesrc 0 0
+
+* Zero differential input at common mode
+vip ipsrc 0 1.0
+vin insrc 0 1.0
+
+.control
+set num_threads=1
+tran 0.1u 6u 0 0.5u uic
+
+* Ready must stay low while nothing is biased
+meas tran readymax max v(ready) from=0.3u to=6u
+if readymax > 0.6
+  let readyhigh = 1
+else
+  let readyhigh = 0
+end
+echo "ready_high = $&readyhigh"
+.endc
+.end

@@ -1,0 +1,39 @@
+* Matkap wake-up, wide range
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/matkap_core.spice
+.include $ROOT/spice/matkap.spice
+.include $ROOT/benches/fixtures/top.sp
+
+.param vddlon=1 iref=10u
+
+* Burst clock of 42 cycles from just before en, stopped soon after ready
+vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
+vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl})
+ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl})
+vrange rangesrc 0 {0*vddl}
+
+* Zero differential input at common mode
+vip ipsrc 0 1.0
+vin insrc 0 1.0
+
+.control
+set num_threads=1
+tran 0.1u 100u 0 0.5u uic
+meas tran tready when v(ready)=0.6 rise=1
+let readyus = 1e6*(tready - 0.3005u)
+echo "ready_us = $&readyus"
+
+* Deviation from the settled value from ready onward
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn))/2
+let ddev = abs(vd - vd[length(vd)-1])
+let cdev = abs(vc - vc[length(vc)-1])
+meas tran dmax max ddev from=$&tready to=100u
+meas tran cmax max cdev from=$&tready to=100u
+let diffmv = 1000*dmax
+let cmmv = 1000*cmax
+echo "diff_mv = $&diffmv"
+echo "cm_mv = $&cmmv"
+.endc
+.end

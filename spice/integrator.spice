@@ -1,0 +1,14 @@
+* Integrator
+
+* One OTA with a multiplier from each output to the opposite summing node
+.subckt integrator vdd vss inp inn outp outn vcm ibota ibmp ibmn rng rngb hold holdb
+xota vdd vss inp inn outp outn vcm ibota ota
+xmp vdd vss outp inn inn vcm ibmp rng rngb hold holdb mult
+xmn vdd vss outn inp inp vcm ibmn rng rngb hold holdb mult
+
+* Estimated wire loads on the summing nodes and outputs
+cwip inp vss 15f
+cwin inn vss 15f
+cwop outp vss 20f
+cwon outn vss 20f
+.ends integrator
