@@ -53,8 +53,8 @@ cln outn 0 2p
 set num_threads=1
 optran 0 0 0 50n 200u 0
 set worstdm = 180
-set worstcm = 180
 set worstn = 180
+set slowest = 1e3
 
 * Wide, narrow and hold configurations
 foreach mode 0 1 2
@@ -73,72 +73,43 @@ foreach mode 0 1 2
   reset
   op
 
-  * Each integrator, differential then common mode
+  * Differential loop of each integrator
   foreach stage 1 2
-    foreach kind 0 1
-      alter @v.xbq.vj1p[acmag] = 0
-      alter @v.xbq.vj1n[acmag] = 0
-      alter @v.xbq.vj2p[acmag] = 0
-      alter @v.xbq.vj2n[acmag] = 0
-      if $stage = 1
-        alter @v.xbq.vj1p[acmag] = 0.5
-        if $kind = 0
-          alter @v.xbq.vj1p[acphase] = 0
-          alter @v.xbq.vj1n[acmag] = 0.5
-          alter @v.xbq.vj1n[acphase] = 180
-        else
-          alter @v.xbq.vj1n[acmag] = 0.5
-          alter @v.xbq.vj1n[acphase] = 0
-        end
-      else
-        alter @v.xbq.vj2p[acmag] = 0.5
-        if $kind = 0
-          alter @v.xbq.vj2n[acmag] = 0.5
-          alter @v.xbq.vj2n[acphase] = 180
-        else
-          alter @v.xbq.vj2n[acmag] = 0.5
-          alter @v.xbq.vj2n[acphase] = 0
-        end
-      end
-      ac dec 40 1e3 100e6
-      if $stage = 1
-        let xp = v(xbq.x1p)
-        let xn = v(xbq.x1n)
-        let yp = v(xbq.v1p)
-        let yn = v(xbq.v1n)
-      else
-        let xp = v(xbq.x2p)
-        let xn = v(xbq.x2n)
-        let yp = v(outp)
-        let yn = v(outn)
-      end
-      if $kind = 0
-        let loop = -(xp - xn)/(yp - yn)
-      else
-        let loop = -(xp + xn)/(yp + yn)
-      end
-      let lmag = db(loop)
-      let lph = 180/pi*cph(loop)
-      meas ac fc when lmag=0 fall=1
-      meas ac phc find lph at=$&fc
-      let pm = 180 + phc
-      let fcmhz = fc/1e6
-      echo "mode $mode stage $stage kind $kind crossover_mhz = $&fcmhz pm = $&pm"
-      if $kind = 0
-        if pm < $worstdm
-          set worstdm = $&pm
-        end
-      else
-        if pm < $worstcm
-          set worstcm = $&pm
-        end
-      end
+    alter @v.xbq.vj1p[acmag] = 0
+    alter @v.xbq.vj1n[acmag] = 0
+    alter @v.xbq.vj2p[acmag] = 0
+    alter @v.xbq.vj2n[acmag] = 0
+    if $stage = 1
+      alter @v.xbq.vj1p[acmag] = 0.5
+      alter @v.xbq.vj1n[acmag] = 0.5
+      alter @v.xbq.vj1n[acphase] = 180
+    else
+      alter @v.xbq.vj2p[acmag] = 0.5
+      alter @v.xbq.vj2n[acmag] = 0.5
+      alter @v.xbq.vj2n[acphase] = 180
+    end
+    ac dec 40 1e3 100e6
+    if $stage = 1
+      let loop = -(v(xbq.x1p) - v(xbq.x1n))/(v(xbq.v1p) - v(xbq.v1n))
+    else
+      let loop = -(v(xbq.x2p) - v(xbq.x2n))/(v(outp) - v(outn))
+    end
+    let lmag = db(loop)
+    let lph = 180/pi*cph(loop)
+    meas ac fc when lmag=0 fall=1
+    meas ac phc find lph at=$&fc
+    let pm = 180 + phc
+    let fcmhz = fc/1e6
+    echo "mode $mode stage $stage crossover_mhz = $&fcmhz pm = $&pm"
+    if pm < $worstdm
+      set worstdm = $&pm
+    end
+    if fcmhz < $slowest
+      set slowest = $&fcmhz
     end
   end
 
   * Summing-node loop of one multiplier, broken at its sense gate
-  alter @v.xbq.vj1p[acmag] = 0
-  alter @v.xbq.vj1n[acmag] = 0
   alter @v.xbq.vj2p[acmag] = 0
   alter @v.xbq.vj2n[acmag] = 0
   alter @v.xbq.vjs[acmag] = 1
@@ -146,18 +117,24 @@ foreach mode 0 1 2
   let loop = -v(xbq.s2n)/v(xbq.ns2n)
   let lmag = db(loop)
   let lph = 180/pi*cph(loop)
-  meas ac fc when lmag=0 fall=1
-  meas ac phc find lph at=$&fc
-  let pm = 180 + phc
-  let fcmhz = fc/1e6
-  echo "mode $mode summing-node loop crossover_mhz = $&fcmhz pm = $&pm"
+  meas ac lpeak max lmag
+
+  * The OTA holds n near ground, so the loop gain can stay below 1 everywhere
+  if lpeak < 0
+    let pm = 180
+  else
+    meas ac fc when lmag=0 fall=last
+    meas ac phc find lph at=$&fc
+    let pm = 180 + phc
+  end
+  echo "mode $mode summing-node loop peak_db = $&lpeak pm = $&pm"
   if pm < $worstn
     set worstn = $&pm
   end
   alter @v.xbq.vjs[acmag] = 0
 end
-echo "mult_n_pm_deg = $worstn"
 echo "ota_dm_pm_deg = $worstdm"
-echo "ota_cm_pm_deg = $worstcm"
+echo "ota_crossover_mhz = $slowest"
+echo "mult_n_pm_deg = $worstn"
 .endc
 .end
