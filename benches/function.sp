@@ -69,14 +69,15 @@ end
 echo "pass_db = $&passdb"
 echo "stop_db = $&stopdb"
 
-* Output error when ready rises after the range change, against the settled narrow response
+* Output error when ready rises after the range change, against the settled narrow response.
+* The 10 f0 tone still passes through the hold configuration, so it dominates this figure.
 meas tran tready1 when v(ready)=0.6 rise=1
 meas tran tready2 when v(ready)=0.6 rise=2
 meas tran vready find vd at=$&tready2
 let tr = tready2
 let fit = dcn + (ian1*cos(2*pi*500*tr) + ibn1*sin(2*pi*500*tr))*2/2m + (ian2*cos(2*pi*50e3*tr) + ibn2*sin(2*pi*50e3*tr))*2/2m
 let rcerr = 1000*abs(vready - fit)
-let rcready = 1e6*(tready2 - trc)
+let rcready = 1e6*(tready2 - 400u)
 echo "range_change_error_mv = $&rcerr"
 echo "range_change_ready_us = $&rcready"
 .endc
