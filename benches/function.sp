@@ -22,6 +22,13 @@ bin insrc 0 v = 2.0 - v(ipsrc)
 .control
 set num_threads=1
 tran 0.1u 2.9m 0 0.5u uic
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 2.899m
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 let vd = v(outp) - v(outn)
 
 * Project the output on each tone over whole periods

@@ -20,6 +20,13 @@ set num_threads=1
 
 * Wake, lower en, then average over 20 whole clock cycles
 tran 0.1u 8u 0 0.5u uic
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 7.99u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 let isup = -(i(vdd) + i(vddl))
 meas tran ion avg isup from=6u to=8u
 set pdon = $&ion
@@ -28,6 +35,13 @@ set pdon = $&ion
 alterparam vddlon=0
 reset
 tran 0.1u 8u 0 0.5u uic
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 7.99u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 let isup = -(i(vdd) + i(vddl))
 meas tran ioff avg isup from=6u to=8u
 set pdoff = $&ioff

@@ -12,6 +12,13 @@ vin insrc 0 1.0
 set num_threads=1
 optran 0 0 0 50n 200u 0
 tran 0.1u 20u
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 19.99u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 let isup = -(i(vdd) + i(vddl))
 meas tran iavg avg isup from=10u to=20u
 let activema = 1000*iavg

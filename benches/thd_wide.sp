@@ -12,6 +12,13 @@ vin insrc 0 sin(1.0 -0.25 {ftone})
 set num_threads=1
 optran 0 0 0 50n 200u 0
 tran 0.1u 300u 0 0.1u
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 299.9u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 let vd = v(outp) - v(outn)
 
 * Project on the first five harmonics over two whole periods

@@ -20,6 +20,13 @@ vin insrc 0 1.0
 .control
 set num_threads=1
 tran 0.1u 310u 0 0.5u uic
+
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 309.9u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
 meas tran tready when v(ready)=0.6 rise=1
 let readyus = 1e6*(tready - 0.3005u)
 echo "ready_us = $&readyus"

@@ -21,6 +21,13 @@ vin insrc 0 1.0
 set num_threads=1
 tran 0.1u 6u 0 0.5u uic
 
+* Stop if the transient ended early, so that no figure is printed from a cut run
+let tlast = time[length(time)-1]
+if tlast < 5.99u
+  echo "transient stopped early at $&tlast s"
+  quit 1
+end
+
 * Ready must stay low while nothing is biased
 meas tran readymax max v(ready) from=0.3u to=6u
 if readymax > 0.6
