@@ -10,6 +10,12 @@
 * Burst clock: one burst for the wake, one for the range change
 vclka clksrc clkmid pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
 vclkb clkmid 0 pulse(0 {vddl} {trc-0.1u} 1n 1n 49n 100n 42)
+* Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.
+* Without them ngspice stopped with "timestep too small" at clock edges.
+vticka ticka 0 pulse(0 1 {0.2u-3n} 1n 1n 1n 50n 84)
+rticka ticka 0 1meg
+vtickb tickb 0 pulse(0 1 {trc-0.1u-3n} 1n 1n 1n 50n 84)
+rtickb tickb 0 1meg
 vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl})
 ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl})
 vrange rangesrc 0 pwl(0 0 {trc} 0 {trc+1n} {vddl})
@@ -21,17 +27,17 @@ bin insrc 0 v = 2.0 - v(ipsrc)
 
 .control
 set num_threads=1
-tran 0.1u 2.9m 0 0.5u uic
+tran 0.1u 1.7m 0 0.5u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]
-if tlast < 2.899m
+if tlast < 1.699m
   echo "transient stopped early at $&tlast s"
   quit 1
 end
 let vd = v(outp) - v(outn)
 
-* Project the output on each tone over whole periods
+* Wide range: project the output on each tone over one whole period of f0/10
 let cw1 = vd*cos(2*pi*5e3*time)
 let sw1 = vd*sin(2*pi*5e3*time)
 let cw2 = vd*cos(2*pi*500e3*time)
@@ -40,19 +46,40 @@ meas tran iaw1 integ cw1 from=200u to=400u
 meas tran ibw1 integ sw1 from=200u to=400u
 meas tran iaw2 integ cw2 from=200u to=400u
 meas tran ibw2 integ sw2 from=200u to=400u
-let cn1 = vd*cos(2*pi*500*time)
-let sn1 = vd*sin(2*pi*500*time)
-let cn2 = vd*cos(2*pi*50e3*time)
-let sn2 = vd*sin(2*pi*50e3*time)
-meas tran ian1 integ cn1 from=900u to=2900u
-meas tran ibn1 integ sn1 from=900u to=2900u
-meas tran ian2 integ cn2 from=900u to=2900u
-meas tran ibn2 integ sn2 from=900u to=2900u
-meas tran dcn avg vd from=900u to=2900u
 let awp = sqrt(iaw1^2 + ibw1^2)*2/200u
 let aws = sqrt(iaw2^2 + ibw2^2)*2/200u
-let anp = sqrt(ian1^2 + ibn1^2)*2/2m
-let ans = sqrt(ian2^2 + ibn2^2)*2/2m
+
+* Narrow range: the window of 1 ms is half a period of f0/10, so the offset and that tone
+* are fitted together by least squares (normal equations of 1, cos, sin, solved by Cramer's rule).
+* The window holds 50 whole periods of 10 f0, which is then projected from what the fit leaves.
+let one = vd*0 + 1
+let c1 = cos(2*pi*500*time)
+let s1 = sin(2*pi*500*time)
+let c1c1 = c1*c1
+let s1s1 = s1*s1
+let c1s1 = c1*s1
+let vc1 = vd*c1
+let vs1 = vd*s1
+meas tran gwin integ one from=700u to=1700u
+meas tran gc integ c1 from=700u to=1700u
+meas tran gs integ s1 from=700u to=1700u
+meas tran gcc integ c1c1 from=700u to=1700u
+meas tran gss integ s1s1 from=700u to=1700u
+meas tran gcs integ c1s1 from=700u to=1700u
+meas tran rv integ vd from=700u to=1700u
+meas tran rc integ vc1 from=700u to=1700u
+meas tran rs integ vs1 from=700u to=1700u
+let det = gwin*(gcc*gss - gcs*gcs) - gc*(gc*gss - gcs*gs) + gs*(gc*gcs - gcc*gs)
+let dcn = (rv*(gcc*gss - gcs*gcs) - gc*(rc*gss - gcs*rs) + gs*(rc*gcs - gcc*rs))/det
+let an1 = (gwin*(rc*gss - gcs*rs) - rv*(gc*gss - gcs*gs) + gs*(gc*rs - rc*gs))/det
+let bn1 = (gwin*(gcc*rs - rc*gcs) - gc*(gc*rs - rc*gs) + rv*(gc*gcs - gcc*gs))/det
+let anp = sqrt(an1^2 + bn1^2)
+let resid = vd - dcn - an1*c1 - bn1*s1
+let cn2 = resid*cos(2*pi*50e3*time)
+let sn2 = resid*sin(2*pi*50e3*time)
+meas tran ian2 integ cn2 from=700u to=1700u
+meas tran ibn2 integ sn2 from=700u to=1700u
+let ans = sqrt(ian2^2 + ibn2^2)*2/1m
 let passwide = 20*log10(awp/0.125)
 let stopwide = 20*log10(aws/0.125)
 let passnarrow = 20*log10(anp/0.125)
@@ -82,7 +109,7 @@ meas tran tready1 when v(ready)=0.6 rise=1
 meas tran tready2 when v(ready)=0.6 rise=2
 meas tran vready find vd at=$&tready2
 let tr = tready2
-let fit = dcn + (ian1*cos(2*pi*500*tr) + ibn1*sin(2*pi*500*tr))*2/2m + (ian2*cos(2*pi*50e3*tr) + ibn2*sin(2*pi*50e3*tr))*2/2m
+let fit = dcn + an1*cos(2*pi*500*tr) + bn1*sin(2*pi*500*tr) + (ian2*cos(2*pi*50e3*tr) + ibn2*sin(2*pi*50e3*tr))*2/1m
 let rcerr = 1000*abs(vready - fit)
 let rcready = 1e6*(tready2 - 400u)
 echo "range_change_error_mv = $&rcerr"

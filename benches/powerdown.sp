@@ -9,6 +9,10 @@
 
 * The clock keeps running through power-down, so the clock gate is exercised
 vclk clksrc 0 pulse(0 {vddl*vddlon} 0.1u 1n 1n 49n 100n)
+* Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.
+* Without them ngspice stopped with "timestep too small" at clock edges.
+vtick tick 0 pulse(0 1 {0.1u-3n} 1n 1n 1n 50n)
+rtick tick 0 1meg
 vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl*vddlon})
 ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl*vddlon} 4.5u {vddl*vddlon} 4.501u 0)
 vrange rangesrc 0 0
@@ -30,6 +34,14 @@ end
 let isup = -(i(vdd) + i(vddl))
 meas tran ion avg isup from=6u to=8u
 set pdon = $&ion
+
+* Split the first case by supply
+let ilow = -i(vddl)
+meas tran ionl avg ilow from=6u to=8u
+let pdlow = 1e6*ionl
+let pdhigh = 1e6*(ion - ionl)
+echo "pd_vddl_part_ua = $&pdlow"
+echo "pd_vdd_part_ua = $&pdhigh"
 
 * Repeat with vddl absent
 alterparam vddlon=0

@@ -10,8 +10,8 @@ xrinn inn s1n vss rppd w=0.5u l=622u m=1 b=0
 xota1 vdd vss s1p s1n x1p x1n vcm ib1 ota
 vj1p x1p v1p dc 0 ac 0
 vj1n x1n v1n dc 0 ac 0
-xm1p vdd vss v1p s1n s1n vcm ibm1 rng rngb hold holdb mult
-xm1n vdd vss v1n s1p s1p vcm ibm2 rng rngb hold holdb mult
+xm1p vdd vss v1p s1n s1n s1p ibm1 rng rngb hold holdb mult
+xm1n vdd vss v1n s1p s1p s1n ibm2 rng rngb hold holdb mult
 xrqp v1n s1p vss rppd w=0.5u l=467u m=1 b=0
 xrqn v1p s1n vss rppd w=0.5u l=467u m=1 b=0
 xr12p v1p s2p vss rppd w=0.5u l=622u m=1 b=0
@@ -19,13 +19,15 @@ xr12n v1n s2n vss rppd w=0.5u l=622u m=1 b=0
 xota2 vdd vss s2p s2n x2p x2n vcm ib2 ota
 vj2p x2p outp dc 0 ac 0
 vj2n x2n outn dc 0 ac 0
-xm2p vdd vss outp s2n ns2n vcm ibm3 rng rngb hold holdb mult
-xm2n vdd vss outn s2p s2p vcm ibm4 rng rngb hold holdb mult
+xm2p vdd vss outp s2n ns2n ns2p ibm3 rng rngb hold holdb mult
+xm2n vdd vss outn s2p ns2p ns2n ibm4 rng rngb hold holdb mult
 xr21p outp s1n vss rppd w=0.5u l=622u m=1 b=0
 xr21n outn s1p vss rppd w=0.5u l=622u m=1 b=0
 
-* Break of the summing-node loop of one multiplier, at its sense gate
+* Break of the summing-node loop at every gate that senses s2p or s2n.
+* Each follower amplifier is referred to the other summing node, so the loop is broken differentially.
 vjs s2n ns2n dc 0 ac 0
+vjsp s2p ns2p dc 0 ac 0
 .ends biquad_probe
 
 * Supplies, bias currents from the bias cell, static controls
@@ -109,12 +111,14 @@ foreach mode 0 1 2
     end
   end
 
-  * Summing-node loop of one multiplier, broken at its sense gate
+  * Differential summing-node loop of the second integrator's multipliers
   alter @v.xbq.vj2p[acmag] = 0
   alter @v.xbq.vj2n[acmag] = 0
-  alter @v.xbq.vjs[acmag] = 1
+  alter @v.xbq.vjs[acmag] = 0.5
+  alter @v.xbq.vjsp[acmag] = 0.5
+  alter @v.xbq.vjsp[acphase] = 180
   ac dec 40 1e3 100e6
-  let loop = -v(xbq.s2n)/v(xbq.ns2n)
+  let loop = -(v(xbq.s2n) - v(xbq.s2p))/(v(xbq.ns2n) - v(xbq.ns2p))
   let lmag = db(loop)
   let lph = 180/pi*cph(loop)
   meas ac lpeak max lmag
@@ -132,6 +136,7 @@ foreach mode 0 1 2
     set worstn = $&pm
   end
   alter @v.xbq.vjs[acmag] = 0
+  alter @v.xbq.vjsp[acmag] = 0
 end
 echo "ota_dm_pm_deg = $worstdm"
 echo "ota_crossover_mhz = $slowest"

@@ -10,6 +10,20 @@ vin insrc 0 sin(1.0 -0.25 {ftone})
 
 .control
 set num_threads=1
+
+* Save the drain and saturation voltages of the multiplier devices that must stay saturated
+set pdevs = ( xmb3 xmd1 xmt1 xmt2 xma1 xma2 xma3 xma4 xma9 xma10 xma11 xma12 xmf1 xmf4 xmf5 xmr1 xmr3 xmn1 xmn4 xmn5 )
+set ndevs = ( xmb1 xmb5 xmd6 xma5 xma6 xma7 xma8 xmf2 xmf3 xmr2 xmn2 xmn3 )
+set mults = ( xi1.xmp xi2.xmp )
+save outp outn
+foreach mult $mults
+  foreach dev $pdevs
+    save @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vds] @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vdss]
+  end
+  foreach dev $ndevs
+    save @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vds] @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vdss]
+  end
+end
 optran 0 0 0 50n 200u 0
 tran 1u 2.3m 0 1u
 
@@ -39,5 +53,32 @@ while k <= 5
 end
 let thd = 10*log10(h2sum/fund)
 echo "thd_dbc = $&thd"
+
+* Find the worst VDS - VDSsat over the run, from rest to the peaks of the tone
+let headroom = 10
+set worstmult = none
+set worstdev = none
+foreach mult $mults
+  foreach dev $pdevs
+    let margin = abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vdss])
+    meas tran mmin min margin
+    if mmin < headroom
+      let headroom = mmin
+      set worstmult = $mult
+      set worstdev = $dev
+    end
+  end
+  foreach dev $ndevs
+    let margin = abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vdss])
+    meas tran mmin min margin
+    if mmin < headroom
+      let headroom = mmin
+      set worstmult = $mult
+      set worstdev = $dev
+    end
+  end
+end
+echo "worst multiplier device: $worstdev in $worstmult"
+echo "headroom_v = $&headroom"
 .endc
 .end

@@ -9,6 +9,10 @@
 
 * Burst clock of 42 cycles from just before en, stopped soon after ready
 vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
+* Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.
+* Without them ngspice stopped with "timestep too small" at clock edges.
+vtick tick 0 pulse(0 1 {0.2u-3n} 1n 1n 1n 50n 84)
+rtick tick 0 1meg
 vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl})
 ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl})
 vrange rangesrc 0 {1*vddl}

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked through a concrete
 case. The table gives the fix that the design carries and the bench or run that
 covers it. A second set of cases from a later reading of the plan follows, and
-the last table records the change that the multiplier needed once it was
+the last table records the changes that the multiplier needed once it was
 simulated.
 
 .. list-table:: Findings on the first plan
@@ -24,17 +24,20 @@ simulated.
      - serious
      - The input device's drain is folded into a grounded NMOS cascode
        (MF3, MW3, MN3 in the multiplier).
-     - Headroom row of the project's own, listed as not built in
-       ``signoff/pending``. The follower gain (0.999) was measured at typical
-       with a block testbench.
+     - Rows headroom_wide and headroom_narrow of the project's own: the
+       ``thd_wide`` and ``thd_narrow`` benches print the worst VDS - VDSsat of
+       the multiplier's saturated devices over the whole run, from rest to
+       the peaks of the 1.0 Vpp tone.
    * - DR2
      - A multiplier that returns sC V(p) into n whatever V(n) does gives the
        OTA a feedback factor of 40 to 400 and negative phase margin.
      - serious
      - The follower amplifier is a differential difference amplifier that
-       forces V(a) - vcm = V(p) - V(n).
-     - ``stability`` bench (ota_dm_pm). The loop from n through the
-       multiplier is listed under mult_pm in ``signoff/pending``.
+       forces V(a) - V(n') = V(p) - V(n), where n' is the other summing node
+       of the same OTA (M2 below).
+     - ``stability`` bench (ota_dm_pm, and mult_n_pm_deg for the loop through
+       the multipliers at n). The loops inside the multiplier are listed under
+       mult_pm in ``signoff/pending``.
    * - DR3
      - Summing-node conductance over the OTA bandwidth adds a fixed
        capacitance to each Ceq and moved the ratio by 2.3 % with a 2 MHz OTA.
@@ -51,8 +54,9 @@ simulated.
      - Hold shorts s to a in each multiplier and leaves the filter at its own
        DC point. The plain capacitor Cf (M1) keeps both OTAs integrating in
        hold, so the hold capacitor Ch of the plan is not fitted.
-     - ``wake_wide`` and ``wake_narrow``; their mismatch rows are listed as
-       not built in ``signoff/pending``.
+     - ``wake_wide`` and ``wake_narrow``, and their rows of 10 mismatch
+       samples. Both mismatch rows are missed and listed in
+       ``signoff/pending``: the copy offsets move the DC output after ready.
    * - DR5
      - Twelve flops clocked at 10 MHz draw 2.3 uA from vddl at the fast
        corner in power-down.
@@ -88,7 +92,7 @@ simulated.
      - moderate
      - bias_ok comes from a copy of iref, and hold ends only after it has
        been high for 20 cycles.
-     - Wake run with iref absent, listed as not built in ``signoff/pending``.
+     - ``wake_noiref`` bench and its row of the project's own.
    * - DR11
      - The returned-current phase figure of the plan was not reachable.
      - moderate
@@ -110,8 +114,8 @@ simulated.
      - ``function`` and ``ac`` benches; mult_pm listed as pending.
    * - 2
      - Input pairs (p, n) and (a, vcm) see the full signal and saturate.
-     - Held for the plan. The pairs are (p, a) and (vcm, n), so each sees the
-       loop error or V(n) - vcm.
+     - Held for the plan. The pairs are (p, a) and (n', n), so each sees the
+       loop error or the OTA's own input error.
      - ``thd_wide`` and ``thd_narrow``.
    * - 3
      - A range change during hold or settle gives ready with an unsettled
@@ -130,7 +134,7 @@ simulated.
        running and averages over whole cycles.
      - ``powerdown``.
 
-.. list-table:: Change after simulation
+.. list-table:: Changes after simulation
    :header-rows: 1
    :widths: 6 40 34 20
 
@@ -149,3 +153,14 @@ simulated.
        follower amplifier runs at about an eighth of its wide current in the
        narrow range.
      - ``ac`` and ``function`` benches.
+   * - M2
+     - Under mismatch a DC current of a few hundred nA flows into each summing
+       node and lifts both nodes up to 50 mV off vcm. The (vcm, n) pair of the
+       follower amplifier runs at 0.4 uA in the narrow range and was steered
+       to its limit, so 9 of 20 mismatch samples lost the narrow range (ratio
+       up to 0.563).
+     - The reference gate of each follower amplifier is tied to the other
+       summing node of the same OTA, so a common-mode shift cancels. The
+       stability bench breaks the four sense gates of the second integrator
+       differentially, because the two summing nodes are now cross-coupled.
+     - ``ac`` bench, ratio_mismatch row (20 samples).

@@ -13,7 +13,7 @@ foreach config $configs {
     if {[catch {exec signoff run $config >@ stdout 2>@ stderr} message options]} {
         set code [lindex [dict get $options -errorcode] end]
         puts "check: $config ended with exit code $code"
-        set failed 1
+        incr failed
     }
 }
 

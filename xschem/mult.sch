@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Floating capacitance multiplier} -400 -1300 0 0 0.5 0.5 {}
-T {The follower amplifier forces V(a) - vcm = V(p) - V(n), so the grounded C carries sC(V(p) - V(n)) through R2.
+T {The follower amplifier forces V(a) - V(ref) = V(p) - V(n), so the grounded C carries sC(V(p) - V(n)) through R2.
+ref is the opposite summing node of the same OTA, so a common-mode shift of the summing nodes does not steer the amplifier.
 The copy followers put V(s) - V(a) across Rc, and the return mirror gives that current, less its bias, to n.
 Ceq = Cf + C R2/Rc: 2.5 pF + 7.5 pF (Rc = R2, wide) or 2.5 pF + 97.5 pF (Rc = R2/13, narrow).
 Cf is a plain MIM across the element. It keeps the loop from n through the multiplier back into n stable,
@@ -16,7 +17,7 @@ C {iopin.sym} -380 -970 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -940 0 0 {name=p3 lab=p}
 C {iopin.sym} -380 -910 0 0 {name=p4 lab=n}
 C {ipin.sym} -380 -895 0 0 {name=p11 lab=ns}
-C {ipin.sym} -380 -880 0 0 {name=p5 lab=vcm}
+C {ipin.sym} -380 -880 0 0 {name=p5 lab=ref}
 C {ipin.sym} -380 -850 0 0 {name=p6 lab=ib}
 C {ipin.sym} -380 -820 0 0 {name=p7 lab=rng}
 C {ipin.sym} -380 -790 0 0 {name=p8 lab=rngb}
@@ -57,12 +58,12 @@ C {lab_pin.sym} 900 -790 0 1 {name=l21 lab=vpc}
 C {lab_pin.sym} 860 -760 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 900 -730 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 900 -760 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -900 0 0 {name=MB6 l=12u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -900 0 0 {name=MB6 l=7u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -930 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 860 -900 0 0 {name=l26 lab=vpc}
 C {lab_pin.sym} 900 -870 0 1 {name=l27 lab=vpc}
 C {lab_pin.sym} 900 -900 0 1 {name=l28 lab=vdd}
-T {1/12: vpc about vdd - 2.3 V for the top cascodes} 910 -960 0 0 0.15 0.15 {}
+T {1/7: vpc about vdd - 1.9 V, keeps the diode-side cascode MA10 saturated} 910 -960 0 0 0.15 0.15 {}
 T {Follower amplifier reference: 2.6 uA wide or in hold, 0.2 uA narrow} 1200 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -900 0 0 {name=MD1 l=14u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 1 {name=l29 lab=vdd}
@@ -103,7 +104,7 @@ C {lab_pin.sym} 2060 -900 0 0 {name=l54 lab=dp}
 C {lab_pin.sym} 2100 -870 0 1 {name=l55 lab=dp}
 C {lab_pin.sym} 2100 -900 0 1 {name=l56 lab=vdd}
 T {2x dref, mirrored to both tails} 2110 -960 0 0 0.15 0.15 {}
-T {Follower amplifier: pairs (p, a) and (vcm, n), folded cascode} 0 -620 0 0 0.3 0.3 {}
+T {Follower amplifier: pairs (p, a) and (ref, n), folded cascode} 0 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MT1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 180 -500 0 0 {name=l58 lab=dp}
@@ -128,7 +129,7 @@ C {lab_pin.sym} 340 -330 0 1 {name=l71 lab=fm}
 C {lab_pin.sym} 340 -360 0 1 {name=l72 lab=t1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -360 0 0 {name=MA3 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -390 0 1 {name=l73 lab=t2}
-C {lab_pin.sym} 580 -360 0 0 {name=l74 lab=vcm}
+C {lab_pin.sym} 580 -360 0 0 {name=l74 lab=ref}
 C {lab_pin.sym} 620 -330 0 1 {name=l75 lab=fp}
 C {lab_pin.sym} 620 -360 0 1 {name=l76 lab=t2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -360 0 0 {name=MA4 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -136,7 +137,8 @@ C {lab_pin.sym} 840 -390 0 1 {name=l77 lab=t2}
 C {lab_pin.sym} 800 -360 0 0 {name=l78 lab=ns}
 C {lab_pin.sym} 840 -330 0 1 {name=l79 lab=fm}
 C {lab_pin.sym} 840 -360 0 1 {name=l80 lab=t2}
-T {Each pair sees only the loop error or V(n) - vcm, a few mV.
+T {Pair (ref, n) sees only the OTA input error. Pair (p, a) also carries the amplifier's own offset,
+which reached 84 mV in the narrow range under mismatch, so keep its linear range in view.
 ns is the gate side of n, tied to n one level up, so the loop through n can be probed} 500 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MA5 l=4u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l81 lab=fp}

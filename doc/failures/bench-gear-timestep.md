@@ -1,5 +1,7 @@
-# Timestep too small in the level shifter's input stage
+# Timestep too small at clock edges
 
-Every bench with the sequencer acting stopped at a clock edge, 1 us to 4 us into the run, with "timestep too small" on the first inverter node (inb) of a level shifter. It happened at every corner, with gear integration. A larger wire load on that node made it stop earlier, and a higher iteration limit (itl4 = 100) did not help.
+Every bench with the sequencer acting stopped 0.4 us to 4 us into the run with "timestep too small", at a clock edge or just after one. The node named in the message changed from run to run (the first inverter of a level shifter, pd_n, bias_ok, iref, and once a diode node of the bench's own current source), so it did not point at a faulty circuit. With gear integration the last accepted point before the edge was quiet, and Newton still failed on the first step after the edge however short the step was. With trapezoidal integration the logic-low nodes rang from step to step by up to 0.3 uV between edges.
 
-Fix: the simulations use trapezoidal integration. The same 1.6 us window that had stopped at 1.0 us at the fast corner then ran through. The transient benches also check that the run reached its stop time and print no figure otherwise, because an aborted run had still printed a power-down current of 0 uA.
+Tried, each on the wake run at the slow corner: gear and trapezoidal integration, KLU, rshunt from 1e12 down to 1e7 Ohm, gmin, vntol and abstol up to 100 times looser, reltol 1e-3 and 1e-5, xmu 0.3, itl4 500, 2 ns clock edges, smooth tanh-shaped clock, enable and reset edges, a transistor reference current source in place of the ideal one, and breakpoints every 1 ns or 2.5 ns through the whole burst. Each one moved the stop to another edge. Only a maximum step of 1 ns through the whole run got through every edge, at a cost far beyond the CI budget.
+
+Fix: each transient bench with the sequencer has a pulse source, loaded by 1 MOhm and connected to nothing else, whose breakpoints fall 3 ns, 2 ns and 1 ns ahead of every clock edge. The step is then short into each edge, and the runs go through at the corners tried. The benches also check that the run reached its stop time and print no figure otherwise, because an aborted run had still printed a power-down current of 0 uA.
