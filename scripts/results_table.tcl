@@ -1,0 +1,73 @@
+# Results table from a sign-off run
+
+set values [expr {$argc > 0 ? [lindex $argv 0] : "spec/values.csv"}]
+set configs {signoff/matkap.limits.toml signoff/matkap.toml}
+
+# Read the rows and their limits from the configuration
+set rows {}
+foreach config $configs {
+    set handle [open $config]
+    set row {}
+    set inspec 0
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inspec} { lappend rows $row }
+            set row {}
+            set inspec [expr {$line eq {[[spec]]}}]
+            continue
+        }
+        if {$inspec && [regexp {^(\w+) = "?([^"]*)"?$} $line -> key value]} {
+            dict set row $key $value
+        }
+    }
+    if {$inspec} { lappend rows $row }
+    close $handle
+}
+
+# Read the figures of the run
+if {![file readable $values]} {
+    puts stderr "results_table: no $values; run signoff first"
+    exit 1
+}
+set figures [dict create]
+set handle [open $values]
+gets $handle
+while {[gets $handle line] >= 0} {
+    if {[llength [set fields [split $line ,]]] < 5} {
+        puts stderr "results_table: unreadable line: $line"
+        exit 1
+    }
+    lassign $fields name where value unit netlist
+    set corner [lindex $where 0]
+    dict lappend figures $name,$corner $value
+    dict set figures $name,source $netlist
+}
+close $handle
+
+# Format one corner's figures, a range where there are samples
+proc show {numbers} {
+    if {[llength $numbers] == 0} { return "" }
+    if {[llength $numbers] == 1} { return [format %.4g [lindex $numbers 0]] }
+    set sorted [lsort -real $numbers]
+    return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $numbers] samples)"
+}
+
+# Print one table line a row
+puts "| Row | Limit | Unit | typ | slow | fast | Source |"
+puts "|---|---|---|---|---|---|---|"
+foreach row $rows {
+    set name [dict get $row name]
+    set limit {}
+    if {[dict exists $row min]} { lappend limit ">= [dict get $row min]" }
+    if {[dict exists $row max]} { lappend limit "<= [dict get $row max]" }
+    set limit [join $limit ", "]
+    if {[dict exists $row stretch]} { append limit " (stretch)" }
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    set cells {}
+    foreach corner {typ slow fast} {
+        lappend cells [show [expr {[dict exists $figures $name,$corner] ? [dict get $figures $name,$corner] : {}}]]
+    }
+    set source [expr {[dict exists $figures $name,source] ? [dict get $figures $name,source] : "not measured"}]
+    puts "| $name | $limit | $unit | [join $cells { | }] | $source |"
+}

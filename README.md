@@ -4,7 +4,7 @@ Matkap is a fully differential second-order low-pass filter for the power-teleme
 
     Ceq = Cf + C R2/Rc = 2.5 pF + 7.5 pF (Rc = R2, wide) or 2.5 pF + 97.5 pF (Rc = R2/13, narrow)
 
-and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. A SystemVerilog sequencer on the 1.2 V supply wakes the filter in 3.8 us.
+and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. The follower amplifier of each multiplier takes its reference from the other summing node of the same OTA, so a common-mode shift of the summing nodes cancels. A SystemVerilog sequencer on the 1.2 V supply wakes the filter in 3.8 us.
 
 ```
             +-------------- R (crossed) -----------------+
@@ -35,7 +35,67 @@ and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. A
 
 ## Results
 
-RESULTS_TABLE
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit c71feb9 (`.ci/run` on a clean clone, 2026-12-24). Every figure comes from the schematic netlists, because no block is drawn yet, and the model rows are not built. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed, or not measured, stands in `signoff/pending` with its reason.
+
+| Row | Limit | Unit | typ | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| ratio | >= 0.097, <= 0.103 |  | 0.1007 | 0.1008 | 0.1007 | schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.0987 to 0.1012 (20 samples) |  |  | schematic |
+| cutoff_wide | >= 32500, <= 67500 | Hz | 5.017e+04 | 4.194e+04 | 6.001e+04 | schematic |
+| cutoff_narrow | >= 3250, <= 6750 | Hz | 5051 | 4226 | 6043 | schematic |
+| q_wide | >= 0.6, <= 0.85 |  | 0.68 | 0.6887 | 0.659 | schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6754 | 0.6865 | 0.6453 | schematic |
+| thd_wide | <= -50 | dBc | -98.89 | -92.22 | -86.94 | schematic |
+| thd_narrow | <= -50 | dBc | -80.25 | -78.17 | -69.23 | schematic |
+| wake_wide_ready | <= 5 | us | 3.801 | 3.801 | 3.8 | schematic |
+| wake_wide_diff | <= 2 | mV | 1.966e-07 | 2.592e-07 | 1.029e-06 | schematic |
+| wake_wide_cm | <= 20 | mV | 0.0009823 | 0.001775 | 0.001256 | schematic |
+| wake_narrow_ready | <= 5 | us | 3.801 | 3.801 | 3.8 | schematic |
+| wake_narrow_diff | <= 2 | mV | 1.105e-06 | 4.992e-07 | 6.567e-06 | schematic |
+| wake_narrow_cm | <= 20 | mV | 0.05708 | 0.06009 | 0.05699 | schematic |
+| active_current | <= 1.1 | mA | 0.6804 |  |  | schematic |
+| powerdown_current | <= 2 | uA |  |  | 3.552 | schematic |
+| function_pass_typ | >= -1, <= 1 | dB | -0.06876 |  |  | schematic |
+| function_stop_typ | <= -30 | dB | -37.95 |  |  | schematic |
+| function_pass | >= -1, <= 1 | dB | -0.06876 | -0.0796 | -0.06402 | schematic |
+| function_stop | <= -30 | dB | -37.95 | -41.02 | -34.53 | schematic |
+| ota_dm_pm | >= 45 | deg | 93.38 | 95.37 | 90.67 | schematic |
+| ota_cm_pm | >= 45 | deg |  |  |  | not measured |
+| mult_pm | >= 45 | deg |  |  |  | not measured |
+| noise | <= 250 (stretch) | uV | 855.5 | 895.8 | 861.4 | schematic |
+| model_cutoff_wide | <= 3 | % |  |  |  | not measured |
+| model_cutoff_narrow | <= 3 | % |  |  |  | not measured |
+| logic_failures | <= 0 |  |  |  |  | not measured |
+| logic_unknowns | <= 0 |  |  |  |  | not measured |
+| flow_violations | <= 0 |  |  |  |  | not measured |
+| flow_setup_slow | >= 0 | ns |  |  |  | not measured |
+| flow_hold_slow | >= 0 | ns |  |  |  | not measured |
+| flow_setup_fast | >= 0 | ns |  |  |  | not measured |
+| flow_hold_fast | >= 0 | ns |  |  |  | not measured |
+| wake_noiref | <= 0 |  | 0 | 0 | 0 | schematic |
+| headroom_wide | >= 0.2 | V | -0.0006029 | 0.02115 | -0.08678 | schematic |
+| headroom_narrow | >= 0.2 | V | 0.02268 | 0.04248 | -0.0593 | schematic |
+| wake_wide_diff_mismatch | <= 2 | mV |  |  |  | not measured |
+| wake_narrow_diff_mismatch | <= 2 | mV | 10.78 to 72.49 (10 samples) |  |  | schematic |
+
+Noise is a stretch row and gates nothing. The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and signoff notes that such a point may leave a node floating or unsettled. No separate check for floating nodes was run. The wide-range wake row under mismatch reads as not measured because 2 of its 10 samples stopped with "timestep too small". The 8 others gave 1.8 mV to 9.8 mV, and 7 of them are over the limit. The bench first checks that a lone rppd gives 4kT/R. The stability bench also prints each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 10.3, 10.1 and 9.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 119 and 104 degrees at typ and slow, with no unity crossing at fast).
+
+### Simulation cost
+
+The transient benches were timed as single runs of `signoff sim` on this machine, one ngspice thread each. The burst clock keeps the clocked part of each wake run to 4.4 us, and the powerdown bench alone keeps its clock running.
+
+| Bench | Corner | CPU time of one run |
+|---|---|---|
+| function | typ | 640 s |
+| wake_wide | fast | 240 s |
+| wake_narrow | slow | 250 s |
+| wake_noiref | typ | 230 s |
+| powerdown | fast | 440 s (two transients, vddl present and absent) |
+| thd_wide | typ | 40 s |
+| thd_narrow | all three | 78 s together |
+| supply | typ | 23 s |
+
+A whole `signoff run` is about 205 CPU-minutes, and 90 of them are the 20 mismatch samples of the wake rows. `.ci/run` prints its wall time on its last line. On this machine's 8 cores it took 1663 s (28 minutes).
 
 ## Using the project
 
@@ -44,7 +104,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | Command | What it does |
 |---|---|
 | `make` | netlists every leaf cell from xschem and maps the sequencer to std cells, into `build/` |
-| `make typ` | the main job: runs every bench at the typical corner and prints its figures |
+| `make typ` | the main job: runs every bench at the typical corner and prints the table of results; it exits non-zero while a row is missed |
 | `make check` | the tests: runs `signoff run` on every configuration in `signoff/` |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check`, then prints `signoff/pending` and its wall time |
 
@@ -56,7 +116,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `xschem/gen/` | drafting scripts that placed the ota, bias, lshift and tgate schematics from their device tables; rerun one after editing its table |
 | `spice/` | hand-written levels: integrator, biquad, matkap_core, matkap |
 | `rtl/` | the sequencer |
-| `scripts/` | Yosys mapping, Verilog to SPICE, and the make targets |
+| `scripts/` | Yosys mapping, Verilog to SPICE, the make targets and the results table |
 | `benches/` | ngspice testbenches, one per bench of `signoff/matkap.toml` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review and design failures |
