@@ -78,7 +78,7 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | wake_wide_diff_mismatch | <= 2 | mV |  |  |  | not measured |
 | wake_narrow_diff_mismatch | <= 2 | mV | 10.78 to 72.49 (10 samples) |  |  | schematic |
 
-Noise is a stretch row and gates nothing. The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and signoff notes that such a point may leave a node floating or unsettled. No separate check for floating nodes was run. The wide-range wake row under mismatch reads as not measured because 2 of its 10 samples stopped with "timestep too small". The 8 others gave 1.8 mV to 9.8 mV, and 7 of them are over the limit. The bench first checks that a lone rppd gives 4kT/R. The stability bench also prints each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 10.3, 10.1 and 9.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 119 and 104 degrees at typ and slow, with no unity crossing at fast).
+Noise is a stretch row and gates nothing. The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and signoff notes that such a point may leave a node floating or unsettled. No separate check for floating nodes was run. The wide-range wake row under mismatch reads as not measured because 2 of its 10 samples stopped with "timestep too small". The 8 others gave 1.8 mV to 9.8 mV, and 7 of them are over the limit. The bench first checks that a lone rppd gives 4kT/R. In the same CI run, the stability bench also printed each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 10.3, 10.1 and 9.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 119 and 104 degrees at typ and slow, with no unity crossing at fast, where the bench prints 180).
 
 ### Simulation cost
 
