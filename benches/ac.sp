@@ -4,20 +4,24 @@
 .include $ROOT/spice/matkap_core.spice
 .include $ROOT/benches/fixtures/core.sp
 
-.param rngv=0 pdv=1 holdv=0
+* The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica
+.param rngv=0 pdv=1 holdv=0 azv=1
 vip ipsrc 0 dc 1.0 ac 0.5
 vin insrc 0 dc 1.0 ac -0.5
 
 .control
 set num_threads=1
 
-* Settle the operating point by a pseudo-transient, because Newton alone does not converge in the narrow range
-optran 0 0 0 50n 200u 0
+set worstdrift = 0
+save outp outn
 
 * Sweep both ranges on the same mismatch sample
 foreach range 0 1
   alterparam rngv=$range
   reset
+
+  * Settle the operating point by a pseudo-transient, because Newton alone does not converge in the narrow range
+  optran 0 0 0 50n 40u 0
   ac dec 100 50 5e6
   let h = mag(v(outp)-v(outn))
   let hdb = db(h)
@@ -41,6 +45,12 @@ foreach range 0 1
     set cutnarrow = $&f3
     set qnarrow = $&q
   end
+
+  * Check that the operating point had settled
+  source benches/fixtures/drift.ctl
+  if $driftmv > $worstdrift
+    set worstdrift = $driftmv
+  end
 end
 
 let ratio = $cutnarrow/$cutwide
@@ -49,5 +59,6 @@ echo "cutoff_narrow_hz = $cutnarrow"
 echo "ratio = $&ratio"
 echo "q_wide = $qwide"
 echo "q_narrow = $qnarrow"
+echo "op_drift_mv = $worstdrift"
 .endc
 .end

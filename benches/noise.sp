@@ -4,7 +4,8 @@
 .include $ROOT/spice/matkap_core.spice
 .include $ROOT/benches/fixtures/core.sp
 
-.param rngv=0 pdv=1 holdv=0
+* The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica
+.param rngv=0 pdv=1 holdv=0 azv=1
 vip ipsrc 0 dc 1.0 ac 1
 vin insrc 0 1.0
 
@@ -17,7 +18,7 @@ xrdc rdc 0 vss rppd w=0.5u l=622u m=1 b=0
 
 .control
 set num_threads=1
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 40u 0
 
 * Compare the lone resistor with 4kTR at 10 kHz
 op
@@ -32,6 +33,9 @@ echo "rppd_noise_ratio = $&rppdratio"
 
 * Integrate the filter's output noise density to 100 kHz
 noise v(outp,outn) vip dec 20 10 100e3 1
+
+* Write every generator's integrated noise for the ranking of contributors
+print all > noise_integrated.txt
 setplot noise2
 let npts = length(frequency)
 let dens2 = onoise_spectrum*onoise_spectrum
@@ -42,5 +46,9 @@ let flow = frequency[0,npts-2]
 let area = mean((upper + lower)/2*(fup - flow))*(npts - 1)
 let outuv = 1e6*sqrt(area)
 echo "out_uvrms = $&outuv"
+
+* Check that the operating point had settled
+source benches/fixtures/drift.ctl
+echo "op_drift_mv = $driftmv"
 .endc
 .end

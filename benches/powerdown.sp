@@ -22,22 +22,28 @@ vin insrc 0 1.0
 .control
 set num_threads=1
 
-* Wake, lower en, then average over 20 whole clock cycles
-tran 0.1u 8u 0 0.5u uic
+* Wake, lower en, and run on until the shutdown tail has fallen
+* The vdd current after en falls decays as 1/t, as bias nodes discharge through diode-connected
+* devices in subthreshold. pd_ua is read 9.5 us to 11.5 us after en falls, from where it only
+* falls further, and the tail 1.5 us to 3.5 us after it. Each window holds 20 whole clock cycles.
+tran 0.1u 16u 0 0.5u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]
-if tlast < 7.99u
+if tlast < 15.99u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
 let isup = -(i(vdd) + i(vddl))
-meas tran ion avg isup from=6u to=8u
+meas tran ion avg isup from=14u to=16u
+meas tran itail avg isup from=6u to=8u
 set pdon = $&ion
+let tailua = 1e6*itail
+echo "pd_tail_ua = $&tailua"
 
-* Split the first case by supply
+* Split the steady state by supply
 let ilow = -i(vddl)
-meas tran ionl avg ilow from=6u to=8u
+meas tran ionl avg ilow from=14u to=16u
 let pdlow = 1e6*ionl
 let pdhigh = 1e6*(ion - ionl)
 echo "pd_vddl_part_ua = $&pdlow"

@@ -1,145 +1,166 @@
-* Matkap loop stability by voltage injection at each OTA output
+* Matkap loop stability by double injection
+.include $ROOT/build/probe/integrator.spice
+.include $ROOT/spice/biquad.spice
 .include $ROOT/spice/matkap_core.spice
+.include $ROOT/benches/fixtures/core.sp
+.include $ROOT/build/probe/ota_probe.spice
+.include $ROOT/build/probe/mult_probe.spice
 
-.param rngv=0 holdv=0
-
-* The biquad is wired here with an injection source between each OTA output and its loads
-.subckt biquad_probe vdd vss inp inn outp outn vcm ib1 ib2 ibm1 ibm2 ibm3 ibm4 rng rngb hold holdb
-xrinp inp s1p vss rppd w=0.5u l=622u m=1 b=0
-xrinn inn s1n vss rppd w=0.5u l=622u m=1 b=0
-xota1 vdd vss s1p s1n x1p x1n vcm ib1 ota
-vj1p x1p v1p dc 0 ac 0
-vj1n x1n v1n dc 0 ac 0
-xm1p vdd vss v1p s1n s1n s1p ibm1 rng rngb hold holdb mult
-xm1n vdd vss v1n s1p s1p s1n ibm2 rng rngb hold holdb mult
-xrqp v1n s1p vss rppd w=0.5u l=467u m=1 b=0
-xrqn v1p s1n vss rppd w=0.5u l=467u m=1 b=0
-xr12p v1p s2p vss rppd w=0.5u l=622u m=1 b=0
-xr12n v1n s2n vss rppd w=0.5u l=622u m=1 b=0
-xota2 vdd vss s2p s2n x2p x2n vcm ib2 ota
-vj2p x2p outp dc 0 ac 0
-vj2n x2n outn dc 0 ac 0
-xm2p vdd vss outp s2n ns2n ns2p ibm3 rng rngb hold holdb mult
-xm2n vdd vss outn s2p ns2p ns2n ibm4 rng rngb hold holdb mult
-xr21p outp s1n vss rppd w=0.5u l=622u m=1 b=0
-xr21n outn s1p vss rppd w=0.5u l=622u m=1 b=0
-
-* Break of the summing-node loop at every gate that senses s2p or s2n.
-* Each follower amplifier is referred to the other summing node, so the loop is broken differentially.
-vjs s2n ns2n dc 0 ac 0
-vjsp s2p ns2p dc 0 ac 0
-.ends biquad_probe
-
-* Supplies, bias currents from the bias cell, static controls
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-vss vss 0 0
-vcm vcm 0 1.0
-iref iref 0 10u
-vpdn pdn 0 {vdd}
-vpd pd 0 0
-vrng rng 0 {rngv*vdd}
-vrngb rngb 0 {(1-rngv)*vdd}
-vhold hold 0 {holdv*vdd}
-vholdb holdb 0 {(1-holdv)*vdd}
-xbias vdd vss vddl iref pdn pd ib1 ib2 ibm1 ibm2 ibm3 ibm4 bias_ok bias
+* The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica.
+* In the hold pass az stays high with hold, as the sequencer sets them, so each memory is diode-connected to its return node.
+.param rngv=0 pdv=1 holdv=0 azv=1
 vip ipsrc 0 1.0
 vin insrc 0 1.0
-rip ipsrc inp 1k
-rin insrc inn 1k
-xbq vdd vss inp inn outp outn vcm ib1 ib2 ibm1 ibm2 ibm3 ibm4 rng rngb hold holdb biquad_probe
-clp outp 0 2p
-cln outn 0 2p
 
 .control
 set num_threads=1
-optran 0 0 0 50n 200u 0
-set worstdm = 180
-set worstn = 180
-set slowest = 1e3
+set worstdrift = 0
+set otadm = 1e3
+set otacm = 1e3
+set otamhz = 1e3
+set follower = 1e3
+set copys = 1e3
+set copyw = 1e3
+set copyn = 1e3
+set summing = 1e3
 
-* Wide, narrow and hold configurations
-foreach mode 0 1 2
-  if $mode = 0
-    alterparam rngv=0
-    alterparam holdv=0
+* Save the probe nodes and currents of every cut
+foreach stage 1 2
+  set ota = xdut.xbq.xi{$stage}.xota
+  foreach label dmp dmn cm
+    save {$ota}.probe_{$label} v.{$ota}.vprobe_{$label}#branch
   end
-  if $mode = 1
+  foreach side xmp xmn
+    set mult = xdut.xbq.xi{$stage}.{$side}
+    foreach label follower copys copyw copyn sum ref
+      save {$mult}.probe_{$label} v.{$mult}.vprobe_{$label}#branch
+    end
+  end
+end
+
+* Wide, narrow and hold, each from its own operating point
+set modes = ( wide narrow hold )
+foreach pass 1 2 3
+  set mode = $modes[$pass]
+  if $pass = 2
     alterparam rngv=1
-    alterparam holdv=0
-  end
-  if $mode = 2
+  else
     alterparam rngv=0
+  end
+  if $pass = 3
     alterparam holdv=1
+  else
+    alterparam holdv=0
   end
   reset
-  op
+  optran 0 0 0 50n 40u 0
 
-  * Differential loop of each integrator
+  * Check that the pseudo-transient has settled
+  source benches/fixtures/drift.ctl
+  if $driftmv > $worstdrift
+    set worstdrift = $driftmv
+  end
+
   foreach stage 1 2
-    alter @v.xbq.vj1p[acmag] = 0
-    alter @v.xbq.vj1n[acmag] = 0
-    alter @v.xbq.vj2p[acmag] = 0
-    alter @v.xbq.vj2n[acmag] = 0
-    if $stage = 1
-      alter @v.xbq.vj1p[acmag] = 0.5
-      alter @v.xbq.vj1n[acmag] = 0.5
-      alter @v.xbq.vj1n[acphase] = 180
-    else
-      alter @v.xbq.vj2p[acmag] = 0.5
-      alter @v.xbq.vj2n[acmag] = 0.5
-      alter @v.xbq.vj2n[acphase] = 180
+    set ota = xdut.xbq.xi{$stage}.xota
+    set mult = xdut.xbq.xi{$stage}.xmp
+    set other = xdut.xbq.xi{$stage}.xmn
+
+    * Differential loop of the OTA
+    set loop = ota{$stage}_dm_$mode
+    set group = ota_dm
+    set probes = ( $ota $ota )
+    set labels = ( dmp dmn )
+    set signs = ( 1 -1 )
+    source benches/fixtures/loopgain.ctl
+    if $loopmargin < $otadm
+      set otadm = $loopmargin
     end
-    ac dec 40 1e3 100e6
-    if $stage = 1
-      let loop = -(v(xbq.x1p) - v(xbq.x1n))/(v(xbq.v1p) - v(xbq.v1n))
-    else
-      let loop = -(v(xbq.x2p) - v(xbq.x2n))/(v(outp) - v(outn))
+    if $loopmhz < $otamhz
+      set otamhz = $loopmhz
     end
-    let lmag = db(loop)
-    let lph = 180/pi*cph(loop)
-    meas ac fc when lmag=0 fall=1
-    meas ac phc find lph at=$&fc
-    let pm = 180 + phc
-    let fcmhz = fc/1e6
-    echo "mode $mode stage $stage crossover_mhz = $&fcmhz pm = $&pm"
-    if pm < $worstdm
-      set worstdm = $&pm
+
+    * Common-mode loop of the OTA
+    set loop = ota{$stage}_cm_$mode
+    set group = ota_cm
+    set probes = ( $ota )
+    set labels = ( cm )
+    set signs = ( 1 )
+    source benches/fixtures/loopgain.ctl
+    if $loopmargin < $otacm
+      set otacm = $loopmargin
     end
-    if fcmhz < $slowest
-      set slowest = $&fcmhz
+
+    * Loop through the summing nodes, cut at every multiplier gate that senses one
+    set loop = integrator{$stage}_n_$mode
+    set group = mult_n
+    set probes = ( $mult $mult $other $other )
+    set labels = ( sum ref sum ref )
+    set signs = ( -1 1 1 -1 )
+    source benches/fixtures/loopgain.ctl
+    if $loopmargin < $summing
+      set summing = $loopmargin
     end
   end
 
-  * Differential summing-node loop of the second integrator's multipliers
-  alter @v.xbq.vj2p[acmag] = 0
-  alter @v.xbq.vj2n[acmag] = 0
-  alter @v.xbq.vjs[acmag] = 0.5
-  alter @v.xbq.vjsp[acmag] = 0.5
-  alter @v.xbq.vjsp[acphase] = 180
-  ac dec 40 1e3 100e6
-  let loop = -(v(xbq.s2n) - v(xbq.s2p))/(v(xbq.ns2n) - v(xbq.ns2p))
-  let lmag = db(loop)
-  let lph = 180/pi*cph(loop)
-  meas ac lpeak max lmag
+  * Follower amplifier of one multiplier of the second integrator
+  set mult = xdut.xbq.xi2.xmp
+  set loop = mult2_follower_$mode
+  set group = mult_follower
+  set probes = ( $mult )
+  set labels = ( follower )
+  set signs = ( 1 )
+  source benches/fixtures/loopgain.ctl
+  if $loopmargin < $follower
+    set follower = $loopmargin
+  end
 
-  * The OTA holds n near ground, so the loop gain can stay below 1 everywhere
-  if lpeak < 0
-    let pm = 180
+  * S-side copy follower
+  set loop = mult2_copys_$mode
+  set group = mult_copys
+  set labels = ( copys )
+  source benches/fixtures/loopgain.ctl
+  if $loopmargin < $copys
+    set copys = $loopmargin
+  end
+
+  * A-side copy follower of the selected range, the other one being cut off
+  if $pass = 2
+    set loop = mult2_copyn_$mode
+    set group = mult_copyn
+    set labels = ( copyn )
+    source benches/fixtures/loopgain.ctl
+    if $loopmargin < $copyn
+      set copyn = $loopmargin
+    end
   else
-    meas ac fc when lmag=0 fall=last
-    meas ac phc find lph at=$&fc
-    let pm = 180 + phc
+    set loop = mult2_copyw_$mode
+    set group = mult_copyw
+    set labels = ( copyw )
+    source benches/fixtures/loopgain.ctl
+    if $loopmargin < $copyw
+      set copyw = $loopmargin
+    end
   end
-  echo "mode $mode summing-node loop peak_db = $&lpeak pm = $&pm"
-  if pm < $worstn
-    set worstn = $&pm
-  end
-  alter @v.xbq.vjs[acmag] = 0
-  alter @v.xbq.vjsp[acmag] = 0
 end
-echo "ota_dm_pm_deg = $worstdm"
-echo "ota_crossover_mhz = $slowest"
-echo "mult_n_pm_deg = $worstn"
+
+* Take the worst loop of the multiplier
+set multpm = $follower
+foreach margin $copys $copyw $copyn $summing
+  if $margin < $multpm
+    set multpm = $margin
+  end
+end
+
+echo "op_drift_mv = $worstdrift"
+echo "ota_dm_pm_deg = $otadm"
+echo "ota_cm_pm_deg = $otacm"
+echo "ota_crossover_mhz = $otamhz"
+echo "mult_follower_pm_deg = $follower"
+echo "mult_copys_pm_deg = $copys"
+echo "mult_copyw_pm_deg = $copyw"
+echo "mult_copyn_pm_deg = $copyn"
+echo "mult_n_pm_deg = $summing"
+echo "mult_pm_deg = $multpm"
 .endc
 .end

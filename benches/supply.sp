@@ -4,13 +4,14 @@
 .include $ROOT/spice/matkap_core.spice
 .include $ROOT/benches/fixtures/core.sp
 
-.param rngv=0 pdv=1 holdv=0
+* The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica
+.param rngv=0 pdv=1 holdv=0 azv=1
 vip ipsrc 0 1.0
 vin insrc 0 1.0
 
 .control
 set num_threads=1
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 40u 0
 tran 0.1u 20u
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
@@ -23,5 +24,9 @@ let isup = -(i(vdd) + i(vddl))
 meas tran iavg avg isup from=10u to=20u
 let activema = 1000*iavg
 echo "active_ma = $&activema"
+
+* Check that the operating point had settled
+source benches/fixtures/drift.ctl
+echo "op_drift_mv = $driftmv"
 .endc
 .end

@@ -4,27 +4,20 @@
 .include $ROOT/spice/matkap_core.spice
 .include $ROOT/benches/fixtures/core.sp
 
-.param rngv=0 pdv=1 holdv=0 ftone=10e3
+* The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica
+.param rngv=0 pdv=1 holdv=0 azv=1 ftone=10e3
 vip ipsrc 0 sin(1.0 0.25 {ftone})
 vin insrc 0 sin(1.0 -0.25 {ftone})
 
 .control
 set num_threads=1
 
-* Save the drain and saturation voltages of the multiplier devices that must stay saturated
-set pdevs = ( xmb3 xmd1 xmt1 xmt2 xma1 xma2 xma3 xma4 xma9 xma10 xma11 xma12 xmf1 xmf4 xmf5 xmr1 xmr3 xmw1 xmw4 xmw5 )
-set ndevs = ( xmb1 xmb5 xmd6 xma5 xma6 xma7 xma8 xmf2 xmf3 xmr2 xmw2 xmw3 )
-set mults = ( xi1.xmp xi2.xmp )
+* Save the drain and saturation voltages of the multiplier's saturated devices
+set headroomrange = 0
+set headroomstep = 1
+source benches/fixtures/headroom.ctl
 save outp outn
-foreach mult $mults
-  foreach dev $pdevs
-    save @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vds] @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vdss]
-  end
-  foreach dev $ndevs
-    save @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vds] @n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vdss]
-  end
-end
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 40u 0
 tran 0.1u 300u 0 0.1u
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
@@ -55,30 +48,13 @@ let thd = 10*log10(h2sum/fund)
 echo "thd_dbc = $&thd"
 
 * Find the worst VDS - VDSsat over the run, from rest to the peaks of the tone
-let headroom = 10
-set worstmult = none
-set worstdev = none
-foreach mult $mults
-  foreach dev $pdevs
-    let margin = abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_pmos[vdss])
-    meas tran mmin min margin
-    if mmin < headroom
-      let headroom = mmin
-      set worstmult = $mult
-      set worstdev = $dev
-    end
-  end
-  foreach dev $ndevs
-    let margin = abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xbq.{$mult}.{$dev}.nsg13_hv_nmos[vdss])
-    meas tran mmin min margin
-    if mmin < headroom
-      let headroom = mmin
-      set worstmult = $mult
-      set worstdev = $dev
-    end
-  end
-end
-echo "worst multiplier device: $worstdev in $worstmult"
-echo "headroom_v = $&headroom"
+set headroomstep = 2
+source benches/fixtures/headroom.ctl
+
+* Check that the operating point had settled, with the tone off
+alter @vip[sin] = [ 1.0 0 10e3 ]
+alter @vin[sin] = [ 1.0 0 10e3 ]
+source benches/fixtures/drift.ctl
+echo "op_drift_mv = $driftmv"
 .endc
 .end
