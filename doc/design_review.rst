@@ -5,8 +5,12 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked through a concrete
 case. The table gives the fix that the design carries and the bench or run that
 covers it. A second set of cases from a later reading of the plan follows, and
-the last table records the changes that the multiplier needed once it was
-simulated.
+a table records the changes that the multiplier needed once it was
+simulated. The first cut was then reviewed as built (F1 to F12), the revision
+that answered it was reviewed before design (RA to RE), and the work orders for
+the corners and the layout were read for faults between them (W1 to W5). Every
+figure here was measured on a run named beside it, or in the README's results
+table.
 
 .. list-table:: Findings on the first plan
    :header-rows: 1
@@ -36,15 +40,17 @@ simulated.
        forces V(a) - V(n') = V(p) - V(n), where n' is the other summing node
        of the same OTA (M2 below).
      - ``stability`` bench (ota_dm_pm, and mult_n_pm_deg for the loop through
-       the multipliers at n). The loops inside the multiplier are listed under
-       mult_pm in ``signoff/pending``.
+       the multipliers at n). The loops inside the multiplier are measured
+       by the same bench as mult_pm (F6, F7 below).
    * - DR3
      - Summing-node conductance over the OTA bandwidth adds a fixed
        capacitance to each Ceq and moved the ratio by 2.3 % with a 2 MHz OTA.
      - serious
-     - The OTA reaches 14.5 MHz or more at every corner. The follower
-       amplifier bandwidth is scaled with the range so that both ranges see
-       the same phase error (see M1 below).
+     - The OTA's unity-gain crossover with its real load is printed by the
+       stability bench at every corner (13.0 MHz to 13.8 MHz by double
+       injection at the OTA inputs, in single runs at typ, slow and fast).
+       The follower amplifier bandwidth is scaled with the range so that
+       both ranges see the same phase error (see M1 below).
      - ``ac`` bench, ratio row at every corner; ``stability`` prints each
        loop's crossover.
    * - DR4
@@ -111,7 +117,7 @@ simulated.
      - The loop from n through the multiplier back into n crosses unity far
        above the follower bandwidth in the narrow range and oscillates.
      - Held. Seen at 3 MHz in a block run at typical. Fixed by M1.
-     - ``function`` and ``ac`` benches; mult_pm listed as pending.
+     - ``function`` and ``ac`` benches; mult_pm in the ``stability`` bench.
    * - 2
      - Input pairs (p, n) and (a, vcm) see the full signal and saturate.
      - Held for the plan. The pairs are (p, a) and (n', n), so each sees the
@@ -164,3 +170,174 @@ simulated.
        stability bench breaks the four sense gates of the second integrator
        differentially, because the two summing nodes are now cross-coupled.
      - ``ac`` bench, ratio_mismatch row (20 samples).
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The element was Cf + C R2/Rc with C = 7.5 pF and Cf = 2.5 pF, a
+       factor of 1.33 and 13.3 of C against 2 and 20.
+     - serious
+     - Cf = C = 5 pF from one MIM unit of 1.25 pF, R2 and the wide R1 of 19
+       rhigh units, the narrow R1 of 16 units as 4 by 4.
+     - ``mult_ac`` prints factor_wide, factor_narrow and ceq_ratio.
+   * - F2
+     - The return mirror's bias cancellation left about 100 nA in each
+       summing node, and the DC output spread from -119 mV to +168 mV under
+       mismatch.
+     - serious
+     - A return-current memory (MS fixed and degenerated, MM small and
+       cascoded on 2.5 pF) stores the error in hold; az opens its switch one
+       clock cycle before hold falls.
+     - Rows offset_wide and offset_narrow from the clock-free wake benches.
+   * - F3
+     - 2 of 10 wide-range wake samples stopped with "timestep too small".
+     - serious
+     - Gear integration in the mismatch wake benches.
+     - Every sample of every row runs to its end.
+   * - F4
+     - Powered-down current read 3.55 uA at fast.
+     - serious
+     - Clock gate enabled from en, one counter; the bench reads after the
+       shutdown tail and prints the tail.
+     - powerdown_current at fast.
+   * - F5
+     - MA8 and its fold sink shared the trough of s, headroom -0.09 V at
+       fast.
+     - serious
+     - Fold sinks from a low-density diode, tail part mirrored separately,
+       cascode biases from high-density diodes over rhigh.
+     - headroom_wide and headroom_narrow at every corner.
+   * - F6, F7
+     - ota_cm_pm and the multiplier's inner loops were not measured, and the
+       stability bench held its own biquad.
+     - serious
+     - Probe variants of the cells' schematic netlists, written by
+       ``scripts/probe.tcl``; the bench includes the levels in ``spice/``.
+     - ota_cm_pm and mult_pm at every corner.
+   * - F8
+     - Operating points were reached by ngspice's fallback.
+     - moderate
+     - optran with the memory in its preset state; each such bench prints
+       how far its slowest node moved at the end of the settling run.
+     - The operating-point benches.
+   * - F9
+     - Output noise of 855 uV, mostly flicker noise of the copy path's bias
+       devices.
+     - moderate
+     - Every bias source of the copy and return paths is degenerated by
+       rhigh.
+     - ``noise`` prints its five largest contributors, ``mult_noise`` the
+       memory's sampled noise (an estimate from .noise).
+   * - F10
+     - 67 mV at ready after a range change with live tones.
+     - moderate
+     - Hold moves the S-side follower's gate to a (RA), and the resistor
+       copies speed up hold (RB).
+     - ``function`` prints range_change_error_mv and the output 300 us after
+       the change.
+   * - F11
+     - The table claimed 14.5 MHz for the OTA.
+     - moderate
+     - DR3 now quotes the crossover that the stability bench measures.
+     - This document.
+   * - F12
+     - CI took 1670 s of its 1800 s.
+     - moderate
+     - The mismatch wake rows use clock-free wakes; the powerdown bench runs
+       only as long as its tail needs.
+     - ``.ci/run`` prints its wall and CPU time.
+
+.. list-table:: Review of the second revision
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RA
+     - In hold the S-to-A switch carries C's current, so the narrow copy
+       stores part of a live tone.
+     - serious
+     - In hold the S-side follower's gate moves from s to a by a gate-only
+       switch (XGS1, XGS2), so the stored current is the offset alone.
+     - range_change_error_mv and the offset 300 us after a range change.
+   * - RB
+     - With Cf = 5 pF the hold-mode decay time is 2.4 us.
+     - serious
+     - Every biquad resistor gets a switched rppd copy of a third of its value
+       in hold.
+     - wake_wide_diff_mismatch, wake_narrow_diff_mismatch; the hold
+       configuration of the stability bench.
+   * - RC
+     - A sampled memory has no DC solution, and gmin left 6 uA in the
+       summing nodes.
+     - serious
+     - Benches that start from an operating point use the preset state (az
+       high, hold low), where the memory gate sits at the replica vmn.
+     - Each operating-point bench states its memory state.
+   * - RD
+     - A one-unit narrow R1 gives a 2 % sigma ratio per multiplier.
+     - serious
+     - The narrow R1 is 16 units at the centre of the array.
+     - ratio_mismatch, and ceq_ratio of the drawn multiplier.
+   * - RE
+     - The memory samples its own and its sources' noise.
+     - serious
+     - The fixed degenerated sink carries the bias; the memory is a 7 uS
+       device on 2.5 pF.
+     - ``mult_noise`` prints the estimate (4.0 nA rms at typical in the
+       narrow range, above the plan's 0.5 nA; most of it is the copy
+       followers' noise over R1 above 100 kHz).
+
+.. list-table:: Review of the work orders
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The specification asks for a script of the project's own that
+       measures LU.b and the wide-line spacing.
+     - serious
+     - None. The sign-off's DRC runs the kit's deck, which holds both rules,
+       on the drawn multiplier, and the project does not repeat a check that
+       the sign-off makes. The README states the deviation.
+     - drc of ``signoff/mult.toml``.
+   * - W2
+     - A circuit fault in the drawn multiplier no longer reaches the
+       extracted netlist that the benches simulate.
+     - serious
+     - The circuit faults sit in cells that stay schematic, and the faults are
+       rerun after the layout key is set.
+     - The faults check of the CI run.
+   * - W3
+     - The crossings moved vddl with vdd and never tried 1.08 V with 3.6 V.
+     - serious
+     - Two crossings with the supplies apart, each with the level-shifter
+       bench and one wake of the whole filter.
+     - ``make crossings``, recorded in the README.
+   * - W4
+     - Clocked bursts dominate CI time.
+     - serious
+     - Clock-free wakes for the mismatch rows; the locked wake rows keep the
+       mapped sequencer.
+     - ``.ci/run`` prints wall and CPU time.
+   * - W5
+     - The measurement tests left out every worst-picker, and a loop with no
+       unity crossing read as 180 degrees.
+     - serious
+     - A phase-margin reader that finds no crossing prints the loop's largest
+       gain beside its margin.
+     - The stability bench; the measurement tests come with the logic work.

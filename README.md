@@ -1,10 +1,10 @@
 # Matkap
 
-Matkap is a fully differential second-order low-pass filter for the power-telemetry channel of a server processor, on IHP SG13G2. A pin selects a 50 kHz or a 5 kHz cutoff. It is an active-RC Tow-Thomas biquad whose integrating capacitors are floating capacitance multipliers. Each multiplier passes the current of a grounded MIM through an rhigh resistor R2, copies the voltage across R2 onto a copy resistor Rc with cascoded flipped voltage followers, and returns that current to the summing node. A plain MIM Cf across the element keeps the loop through the summing node stable, so
+Matkap is a fully differential second-order low-pass filter for the power-telemetry channel of a server processor, on IHP SG13G2. A pin selects a 50 kHz or a 5 kHz cutoff. It is an active-RC Tow-Thomas biquad whose integrating capacitors are floating capacitance multipliers. Each multiplier passes the current of a grounded MIM C through an rhigh resistor R2, copies the voltage across R2 onto a resistor R1 with cascoded flipped voltage followers, and returns that current to the summing node. A plain MIM Cf equal to C across the element keeps the loop through the summing node stable, so
 
-    Ceq = Cf + C R2/Rc = 2.5 pF + 7.5 pF (Rc = R2, wide) or 2.5 pF + 97.5 pF (Rc = R2/13, narrow)
+    Ceq = Cf + C R2/R1 = C (1 + R2/R1) = 10 pF (R1 = R2, wide) or 100 pF (R1 = R2/19, narrow), with C = Cf = 5 pF
 
-and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. The follower amplifier of each multiplier takes its reference from the other summing node of the same OTA, so a common-mode shift of the summing nodes cancels. A SystemVerilog sequencer on the 1.2 V supply wakes the filter in 3.8 us.
+and the ratio of the cutoffs is set by rhigh matching (R2 and the wide R1 are 19 units each, the narrow R1 is 16 units as 4 by 4) and by the MIM ratio Cf/C. The follower amplifier of each multiplier takes its reference from the other summing node of the same OTA, so a common-mode shift of the summing nodes cancels. A return-current memory in each multiplier stores the DC error of its return path during hold and subtracts it afterwards. A SystemVerilog sequencer on the 1.2 V supply wakes the filter in 3.9 us.
 
 ```
             +-------------- R (crossed) -----------------+
@@ -15,7 +15,7 @@ and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. T
                  +- RQ -+ (x2)
 
  iref -- [BIAS] -- 10 uA to each OTA and multiplier, bias_ok
- en, range, clk, rst_n -- [matkap_seq, 1.2 V] -- pd_n, hold, rng -- [lshift x3] -- 3.3 V controls
+ en, range, clk, rst_n -- [matkap_seq, 1.2 V] -- pd_n, hold, az, rng -- [lshift x4] -- 3.3 V controls
 ```
 
 ## Ports
@@ -32,6 +32,17 @@ and the ratio of the cutoffs is set by the rhigh ratio and the MIM ratio Cf/C. T
 | rst_n | input | 1.2 V | asynchronous reset, active low |
 | ready | output | 1.2 V | high once the filter has settled after en or a range change |
 | vdd, vddl, vss | supply | | 3.0 V to 3.6 V, 1.08 V to 1.32 V, ground |
+
+## Wake-up and hold
+
+You wake the filter by raising en with the 10 MHz clock running. The sequencer raises pd_n, hold and az together. In hold each multiplier shorts s to a, moves the gate of its S-side copy follower from s to a (so both followers sense the same node and the copy is their offset alone), cuts its return node r from the summing node and connects its memory transistor as a diode at r, so the memory settles to the return path's DC error. Every biquad resistor gets a switched copy of a third of its value in parallel, which speeds the filter's settling to its own DC point about four times. After 30 cycles, and once bias_ok has been high for 20 of them, az falls and the memory holds its gate charge. hold falls one cycle later, and ready rises 5 cycles after that. A change of the range pin outside power-down drops ready and repeats the hold, which also refreshes the memories.
+
+| Sequencer output | Rises | Falls |
+|---|---|---|
+| pd_n | one cycle after en is synchronized | when en is synchronized low |
+| hold | with pd_n, and on a range change | one cycle after az |
+| az | with hold | after 30 cycles and 20 cycles of bias_ok |
+| ready | 5 cycles after hold falls | with en or on a range change |
 
 ## Results
 
@@ -97,25 +108,58 @@ The transient benches were timed as single runs of `signoff sim` on this machine
 
 A whole `signoff run` is about 205 CPU-minutes, and 90 of them are the 20 mismatch samples of the wake rows. `.ci/run` prints its wall time on its last line. On this machine's 8 cores it took 1663 s (28 minutes).
 
+## Layout of the multiplier
+
+`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
+
+![Multiplier layout](doc/mult_layout.png)
+
+The picture is drawn from the GDS by `doc/mult_layout.tcl` (`make picture`).
+
+The specification asks for a script of the project's own that measures LU.b and the wide-line spacing. That script is not written. The sign-off's DRC runs the kit's deck, which holds both rules, on the drawn multiplier, and the project does not repeat a check that the sign-off makes.
+
+The layout key of the multiplier is not set in `signoff/matkap.toml` yet, so every filter bench still simulates the multiplier's schematic with its wire-load estimates. An ac run of the whole filter with four extracted multipliers did not finish within 20 minutes at typical, which would put CI far past its time.
+
+## Crossings
+
+`make crossings` runs the block benches once at the crossings of the specification's ranges, from `crossings/crossings.toml`, which CI does not run, and writes `build/crossings/results.md`. The figures below come from single runs of `signoff sim` on the schematic netlists of the revision before the drawn one (commit 1dc65f2); the multiplier was not part of these benches, except in the wake runs. The ac and mult_ac benches at the crossings and the headroom of the thd benches at vcm of 0.9 V and 1.1 V were not run on the final design.
+
+| Crossing | lshift delay | bias branches | OTA gain, crossover, margin | wake_wide |
+|---|---|---|---|---|
+| ss, wcs, 3.6 V, 1.32 V, 0 C | 2.67 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | |
+| ff, bcs, 3.0 V, 1.08 V, 100 C | 3.34 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | |
+| ff, wcs, 3.0 V, 1.08 V, 0 C | 2.75 ns | 10.14 uA | 87.2 dB, 13.4 MHz, 62 deg | |
+| ss, bcs, 3.6 V, 1.32 V, 100 C | 3.21 ns | 10.23 uA | 85.3 dB, 11.7 MHz, 50 deg | |
+| ss, wcs, 3.6 V, 1.08 V, 0 C | 4.70 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | ready 3.90 us, diff 5e-5 mV |
+| ff, bcs, 3.0 V, 1.32 V, 100 C | 2.71 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | ready 3.90 us, diff 1.2e-4 mV |
+
+Every level shifter held its output low with vddl absent, and its static current stayed at 1.4 nA or less.
+
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice, xschem, Yosys and tclsh, with the IHP SG13G2 PDK in `$PDK_ROOT`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice, xschem, Magic, Yosys and tclsh, with the IHP SG13G2 PDK in `$PDK_ROOT`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell from xschem and maps the sequencer to std cells, into `build/` |
+| `make` | netlists every leaf cell from xschem, writes the probe variants, maps the sequencer to std cells and draws the multiplier, into `build/` |
+| `make test` | the known-answer tests of the project's own measurements |
+| `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
+| `make picture` | draws `doc/mult_layout.png` from the layout |
 | `make typ` | the main job: runs every bench at the typical corner and prints the table of results; it exits non-zero while a row is missed |
-| `make check` | the tests: runs `signoff run` on every configuration in `signoff/` |
-| `bash .ci/run` | what CI runs: installs what is missing, then `make check`, then prints `signoff/pending` and its wall time |
+| `make check` | the tests: runs `make test`, then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | what CI runs: installs what is missing, then `make check`, then prints `signoff/pending`, its wall time and its CPU time |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (ota, mult with rswitch and tgate, lshift, bias) |
-| `xschem/gen/` | drafting scripts that placed the ota, bias, lshift and tgate schematics from their device tables; rerun one after editing its table |
+| `xschem/gen/` | Tcl drafting scripts that place every leaf schematic from its device table (`tclsh xschem/gen/CELL.tcl`); rerun one after editing its table |
 | `spice/` | hand-written levels: integrator, biquad, matkap_core, matkap |
 | `rtl/` | the sequencer |
+| `layout/` | the Magic script of the multiplier |
+| `crossings/` | the configuration of the crossings |
+| `tests/cases/` | inputs of the measurement tests and the patches of the planted faults |
 | `scripts/` | Yosys mapping, Verilog to SPICE, the make targets and the results table |
 | `benches/` | ngspice testbenches, one per bench of `signoff/matkap.toml` |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -6,4 +6,8 @@ Tried, each on the wake run at the slow corner: gear and trapezoidal integration
 
 Fix: each transient bench with the sequencer has a pulse source, loaded by 1 MOhm and connected to nothing else, whose breakpoints fall 3 ns, 2 ns and 1 ns ahead of every clock edge. The step is then short into each edge. Every nominal run at every corner then went through, and so did the 10 narrow-range wake samples under mismatch. The benches also check that the run reached its stop time and print no figure otherwise, because an aborted run had still printed a power-down current of 0 uA.
 
-Still open: 2 of the 10 wide-range wake samples under mismatch stopped the same way in the CI run, at 0.40 us and 1.75 us, with iref named. The cause inside ngspice and the PSP models was not found, so the fix is a workaround and the wake_wide_diff_mismatch row is not measured in full.
+The 2 of the 10 wide-range wake samples under mismatch that still stopped the same way in the CI run, at 0.40 us and 1.75 us with iref named, no longer arise, because the mismatch rows now come from the clock-free wake benches settle_wide and settle_narrow. These drive the level-shifter inputs at the sequencer's cycle counts, have no clock edges, and integrate by gear. Every one of their 40 samples at typical with the return-current memory (10 per range on each of two seeds) ran to its stop time, and so did 20 samples with the first-cut multiplier.
+
+The settled output of these benches depends on the integration tolerances, because it rests on the voltage that each return-current memory holds on its gate. On one narrow-range sample it read 6.05 mV with gear and 6.49 mV with trapezoidal integration at reltol=1e-4 and trtol=7, 7.12 mV and 7.19 mV at reltol=1e-5 and trtol=1, and 7.21 mV with gear at reltol=1e-6 and trtol=1. A wide-range sample read 1.47 mV, 2.26 mV and 2.33 mV with gear at the same three settings. The benches therefore run gear at reltol=1e-5 and trtol=1, which takes about 35 s a sample against 12 s.
+
+The cause of the stops in the clocked benches inside ngspice and the PSP models was not found.

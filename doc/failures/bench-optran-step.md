@@ -1,0 +1,7 @@
+# Pseudo-transient operating point at the fast corner
+
+With the multiplier that carries the return-current memory, the stability bench stopped at its first operating point at the fast corner with "Transient op failed, timestep too small", and every node read nan. The pseudo-transient started from zero with a 100 ns step, and the rppd and rhigh models warned that their internal voltages had passed vmax just before. The same step worked at typical and slow. A 500 ns step, tried to save time, failed the same way at typical.
+
+Cause: every supply and bias starts at once when the pseudo-transient begins, and at ff and 100 C the start-up is fast enough that a 100 ns step overshoots it. Ramping the supplies over 1 us got through but left the output 8 mV from the settled point at 40 us.
+
+Fix: every bench that starts from an operating point runs `optran 0 0 0 50n 40u 0`. In the wide range at typical and fast its node voltages agree within 10 uV with those of a 200 us run. At slow in the narrow range the second summing node is still 0.2 mV from its 200 us value, and a 20 us run leaves 2.3 mV at typical, so 40 us is the shortest that was kept. Each such bench prints op_drift_mv, the largest move of the slow nodes over the last 5 us of a 10 us run from the operating point, so a point that has not settled shows up as a figure (0.013 mV at slow in the narrow range, below 0.001 mV elsewhere).

@@ -1,0 +1,9 @@
+# Powered-down current read during the shutdown tail
+
+The first powerdown bench averaged the supply current from 1.5 us to 3.5 us after en fell and read 3.55 uA at the fast corner, 2.28 uA from vddl and 1.27 uA from vdd.
+
+Cause: two parts. The vddl part was the sequencer. Its clock gate was enabled from the synchronized en, so the synchronizer flops, the gate and 87 cells in all stayed on the free-running clock. The vdd part was not a steady current at all. A 30 us run of the revised filter at fast shows it falling as 1/t, from 2.9 uA 1.5 us to 3.5 us after en fell to 0.46 uA 9.5 us to 11.5 us after and 0.20 uA 23.5 us to 25.5 us after. That is the signature of bias nodes that discharge through diode-connected devices in subthreshold once the bias block cuts the reference, with their current copied by every mirror on the node.
+
+Fix: the clock gate is enabled from en itself (and held open by the synchronizer and pd_n until power-down is reached), and hold, bias and settle share one counter. The mapped sequencer is 72 cells, and the vddl part fell to 1.29 uA in the same 30 us run. The bench now runs 11.5 us past en falling and reads pd_ua from 9.5 us to 11.5 us, from where the current only falls further, and prints the tail from 1.5 us to 3.5 us beside it.
+
+Still open: the tail could be cut short by pulling the bias nodes of the OTA and the multiplier to their rails in power-down, which needs a power-down input on both cells.
