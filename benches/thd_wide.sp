@@ -12,10 +12,6 @@ vin insrc 0 sin(1.0 -0.25 {ftone})
 .control
 set num_threads=1
 
-* Save the drain and saturation voltages of the multiplier's saturated devices
-set headroomrange = 0
-set headroomstep = 1
-source benches/fixtures/headroom.ctl
 save outp outn
 optran 0 0 0 50n 40u 0
 tran 0.1u 300u 0 0.1u
@@ -46,10 +42,6 @@ while k <= 5
 end
 let thd = 10*log10(h2sum/fund)
 echo "thd_dbc = $&thd"
-
-* Find the worst VDS - VDSsat over the run, from rest to the peaks of the tone
-set headroomstep = 2
-source benches/fixtures/headroom.ctl
 
 * Check that the operating point had settled, with the tone off
 alter @vip[sin] = [ 1.0 0 10e3 ]

@@ -280,7 +280,7 @@ puts "mult: placing the transistors"
 # The memory device MM sits with the return path, beside MC, MS and the switches at r and k.
 set rows {
     r {
-        {RB8 1 19 1 b8s vss}
+        {RB8 1 14 1 b8s vss}
         {RB10 1 22.2 1 b10s vss}
         {RB11 1 22.2 3 vdd b11s}
         {RB14 1 31 5 b14s vss}
@@ -344,15 +344,15 @@ set rows {
         {MW4 4 4 1 yw vbpd w4s}
         {MF4 4 4 1 ys vbpd f4s}
         {tap}
-        {MN5 8 2 1 xn yn n5s}
-        {MW5 8 2 1 xw yw w5s}
-        {MF5 8 2 1 xs ys f5s}
+        {MN5 4 2 1 xn yn n5s}
+        {MW5 4 2 1 xw yw w5s}
+        {MF5 4 2 1 xs ys f5s}
         {SW_M2 2 0.5 1 wps rng vdd}
         {SW_M3 1 0.5 1 yw rngb vdd}
         {SN_M2 2 0.5 1 nps rngb vdd}
         {SN_M3 1 0.5 1 yn rng vdd}
         {tap}
-        {MR1 8 2 1 rd ys r1s}
+        {MR1 4 2 1 rd ys r1s}
         {MRC 8 1 2 r vpc rd}
         {RN_MP 3 0.45 1 n hold r}
         {KR_MP 3 0.45 1 r holdb k}
@@ -415,7 +415,7 @@ set rows {
         {well vdd}
         {MB2 4 4 1 vbp vbp vdd}
         {MB3 4 4 1 vbn2 vbp vdd}
-        {MB6 1 4 1 vpc vpc vdd}
+        {MB6 1 5 1 vpc vpc vdd}
         {tap}
         {MB7 4 4 1 vbca vbp vdd}
         {MB9 4 4 1 vbnd vbp vdd}

@@ -16,8 +16,7 @@ set figures {
     mult_ac {factor_wide factor_narrow ceq_ratio}
     ac {ratio cutoff_wide_hz cutoff_narrow_hz q_wide q_narrow}
     wake_wide {ready_us diff_mv cm_mv}
-    thd_wide {thd_dbc headroom_v}
-    thd_narrow {thd_dbc headroom_v}
+    headroom {headroom_wide_v headroom_narrow_v}
 }
 
 # List the runs
@@ -31,7 +30,7 @@ foreach corner {low_logic_high_supply high_logic_low_supply} {
     lappend runs [list wake_wide $corner]
 }
 foreach corner {slow_vcm_low slow_vcm_high fast_vcm_low fast_vcm_high} {
-    lappend runs [list thd_wide $corner] [list thd_narrow $corner]
+    lappend runs [list headroom $corner]
 }
 file mkdir $outdir
 

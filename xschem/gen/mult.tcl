@@ -54,10 +54,10 @@ pmos MB2 4u 4u 1 vbp vbp vdd
 pmos MB3 4u 4u 1 vbn2 vbp vdd
 nmos MB4 16u 2u 1 vbn2 vbn2 vss "low density, so the fold sinks keep headroom"
 nmos MB5 1.2u 4u 1 vpc ib vss
-pmos MB6 1u 4u 1 vpc vpc vdd vdd "vpc tracks the load Vov"
+pmos MB6 1u 5u 1 vpc vpc vdd vdd "vpc tracks the load Vov, and its VSG sets VDS of MR1 and MA11"
 pmos MB7 4u 4u 1 vbca vbp vdd
 nmos MB8 1u 3u 1 vbca vbca b8s "high density over rhigh: fp follows VDSsat + 0.2 V"
-rhigh RB8 1e-6 19e-6 b8s vss
+rhigh RB8 1e-6 14e-6 b8s vss "sets the S cascode 0.2 V clear of its trough at fast"
 
 group 300 0 "Copy and memory bias"
 pmos MB9 4u 4u 1 vbnd vbp vdd
@@ -115,7 +115,7 @@ rhigh RF2 1e-6 11.1e-6 f2s vss
 nmos MF3 16u 1u 2 ys vbcf zs
 pmos MF4 4u 4u 1 ys vbpd f4s
 rhigh RF4 1e-6 66.6e-6 vdd f4s
-pmos MF5 8u 2u 1 xs ys f5s
+pmos MF5 4u 2u 1 xs ys f5s {} "narrow: its VSG keeps ys and yn low enough for MF4, MN4 at the peaks"
 rhigh RF5 1e-6 20e-6 vdd f5s
 mim CY1 12u ys vdd
 
@@ -126,7 +126,7 @@ rhigh RW2 1e-6 11.1e-6 w2s wns
 nmos MW3 16u 1u 2 yw vbcf zw
 pmos MW4 4u 4u 1 yw vbpd w4s
 rhigh RW4 1e-6 66.6e-6 wps w4s
-pmos MW5 8u 2u 1 xw yw w5s
+pmos MW5 4u 2u 1 xw yw w5s
 rhigh RW5 1e-6 20e-6 vdd w5s
 mim CY2 12u yw vdd
 dev rswitch XSW {} {vdd vdd vss vss on rngb onb rng ns wns ps wps y yw} "feeds the follower of the range, cuts the other"
@@ -138,14 +138,14 @@ rhigh RN2 1e-6 11.1e-6 n2s nns
 nmos MN3 16u 1u 2 yn vbcf zn
 pmos MN4 4u 4u 1 yn vbpd n4s
 rhigh RN4 1e-6 66.6e-6 nps n4s
-pmos MN5 8u 2u 1 xn yn n5s
+pmos MN5 4u 2u 1 xn yn n5s
 rhigh RN5 1e-6 20e-6 vdd n5s
 mim CY3 12u yn vdd
 dev rswitch XSN {} {vdd vdd vss vss on rng onb rngb ns nns ps nps y yn}
 
 # Return path and memory
 group 2100 0 "Return path and return-current memory"
-pmos MR1 8u 2u 1 rd ys r1s vdd "copy of MF5"
+pmos MR1 4u 2u 1 rd ys r1s vdd "copy of MF5"
 rhigh RR1 1e-6 20e-6 vdd r1s
 pmos MRC 16u 1u 2 r vpc rd
 tgate XRN r n holdb hold "cuts r from n in hold"

@@ -11,3 +11,5 @@ The 2 of the 10 wide-range wake samples under mismatch that still stopped the sa
 The settled output of these benches depends on the integration tolerances, because it rests on the voltage that each return-current memory holds on its gate. On one narrow-range sample it read 6.05 mV with gear and 6.49 mV with trapezoidal integration at reltol=1e-4 and trtol=7, 7.12 mV and 7.19 mV at reltol=1e-5 and trtol=1, and 7.21 mV with gear at reltol=1e-6 and trtol=1. A wide-range sample read 1.47 mV, 2.26 mV and 2.33 mV with gear at the same three settings. The benches therefore run gear at reltol=1e-5 and trtol=1, which takes about 35 s a sample against 12 s.
 
 The cause of the stops in the clocked benches inside ngspice and the PSP models was not found.
+
+The wake with iref absent still stopped at slow with "timestep too small" at the iref node, 0.87 us into the run with trapezoidal integration and 0.40 us with gear (then at a level shifter's input). With iref absent that node is held only by 10 MOhm, 1 pF and transistors in weak inversion. A resistor of 1 TOhm from every node to ground (`.options rshunt=1e12`), which draws 3.6 pA at most, let the run at slow reach its end with ready low. The same run with gmin raised to 1e-11 stopped as before.
