@@ -36,7 +36,7 @@ xcref4 cref 0 cap_cmim w=28.82e-6 l=28.82e-6 m=1
 set num_threads=1
 
 * Settle the operating point by a pseudo-transient, because Newton alone can miss it in the narrow range
-optran 0 0 0 50n 200u 0
+optran 0 0 0 200n 200u 0
 
 * Measure each range at its own cutoff
 alterparam rngv=0

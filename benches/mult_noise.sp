@@ -1,4 +1,7 @@
 * Multiplier memory, sampled noise current estimated from .noise
+* It reads the memory device's operating point by name, which the extracted netlist renumbers,
+* so it runs the multiplier's schematic under the probe variant's name, with its probes idle.
+.include $ROOT/build/probe/mult_probe.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 vp p 0 dc 1.0 ac 1
@@ -14,7 +17,7 @@ vhold hold 0 {vdd}
 vholdb holdb 0 0
 vaz az 0 {vdd}
 vazb azb 0 0
-xm vdd vss p n ns ref ib rng rngb hold holdb az azb mult
+xm vdd vss p n ns ref ib rng rngb hold holdb az azb mult_probe
 
 .control
 set num_threads=1

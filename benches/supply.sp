@@ -11,7 +11,7 @@ vin insrc 0 1.0
 
 .control
 set num_threads=1
-optran 0 0 0 50n 40u 0
+optran 0 0 0 200n 40u 0
 tran 0.1u 20u
 
 * Stop if the transient ended early, so that no figure is printed from a cut run

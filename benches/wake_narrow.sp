@@ -7,6 +7,10 @@
 
 .param vddlon=1 iref=10u
 
+* Integrate by gear: with the extracted multipliers, trapezoidal integration stopped at fast with
+* "timestep too small" at the pd level shifter 0.75 us into the run, on a clock edge.
+.options method=gear
+
 * Burst clock of 42 cycles from just before en, stopped soon after ready
 vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
 * Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.

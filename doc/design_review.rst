@@ -29,9 +29,10 @@ table.
      - The input device's drain is folded into a grounded NMOS cascode
        (MF3, MW3, MN3 in the multiplier).
      - Rows headroom_wide and headroom_narrow of the project's own: the
-       ``thd_wide`` and ``thd_narrow`` benches print the worst VDS - VDSsat of
-       the multiplier's saturated devices over the whole run, from rest to
-       the peaks of the 1.0 Vpp tone.
+       ``headroom`` bench prints the worst VDS - VDSsat of the multiplier's
+       saturated devices over the whole run, from rest to the peaks of a
+       1.0 Vpp tone at f0/5, on the multiplier's schematic (the extracted
+       netlist renumbers its devices).
    * - DR2
      - A multiplier that returns sC V(p) into n whatever V(n) does gives the
        OTA a feedback factor of 40 to 400 and negative phase margin.
@@ -194,7 +195,11 @@ table.
      - serious
      - A return-current memory (MS fixed and degenerated, MM small and
        cascoded on 2.5 pF) stores the error in hold; az opens its switch one
-       clock cycle before hold falls.
+       clock cycle before hold falls. offset_wide is met; offset_narrow is
+       missed in one of 10 samples, because the memory starts cold at each
+       wake and has not settled when az falls (failure note on the wake
+       under mismatch with the return-current memory). It stays pending
+       after three attempts.
      - Rows offset_wide and offset_narrow from the clock-free wake benches.
    * - F3
      - 2 of 10 wide-range wake samples stopped with "timestep too small".
@@ -212,8 +217,13 @@ table.
        fast.
      - serious
      - Fold sinks from a low-density diode, tail part mirrored separately,
-       cascode biases from high-density diodes over rhigh.
-     - headroom_wide and headroom_narrow at every corner.
+       cascode biases from high-density diodes over rhigh. Once the headroom
+       was read over the whole run, 0.193 V at fast (MA8 and MN4) was mended
+       by a lower vbca, narrower shunts and a lower vpc (failure note on the
+       multiplier headroom at fast). At vcm of 0.9 V the row is still missed
+       and listed as pending.
+     - headroom_wide and headroom_narrow at every corner; the headroom bench
+       at vcm of 0.9 V and 1.1 V at slow and fast by ``make crossings``.
    * - F6, F7
      - ota_cm_pm and the multiplier's inner loops were not measured, and the
        stability bench held its own biquad.
@@ -274,7 +284,8 @@ table.
      - With Cf = 5 pF the hold-mode decay time is 2.4 us.
      - serious
      - Every biquad resistor gets a switched rppd copy of a third of its value
-       in hold.
+       in hold. The wake rows under mismatch are still missed after three
+       attempts, by the memory's settling (see F2), and stay pending.
      - wake_wide_diff_mismatch, wake_narrow_diff_mismatch; the hold
        configuration of the stability bench.
    * - RC

@@ -45,6 +45,10 @@ while {[gets $handle line] >= 0} {
 }
 close $handle
 
+# Benches that run the multiplier's schematic under its probe variant's name, because they
+# name its devices, which the extracted netlist renumbers
+set probe_benches {headroom stability mult_noise}
+
 # Format one corner's figures, a range where there are samples
 proc show {numbers} {
     if {[llength $numbers] == 0} { return "" }
@@ -69,5 +73,9 @@ foreach row $rows {
         lappend cells [show [expr {[dict exists $figures $name,$corner] ? [dict get $figures $name,$corner] : {}}]]
     }
     set source [expr {[dict exists $figures $name,source] ? [dict get $figures $name,source] : "not measured"}]
+    set bench [lindex [split [dict get $row figure] .] 0]
+    if {$source ne "not measured" && $bench in $probe_benches} {
+        set source "schematic (multiplier's probe variant)"
+    }
     puts "| $name | $limit | $unit | [join $cells { | }] | $source |"
 }

@@ -118,22 +118,33 @@ The picture is drawn from the GDS by `doc/mult_layout.tcl` (`make picture`).
 
 The specification asks for a script of the project's own that measures LU.b and the wide-line spacing. That script is not written. The sign-off's DRC runs the kit's deck, which holds both rules, on the drawn multiplier, and the project does not repeat a check that the sign-off makes.
 
-The layout key of the multiplier is not set in `signoff/matkap.toml` yet, so every filter bench still simulates the multiplier's schematic with its wire-load estimates. An ac run of the whole filter with four extracted multipliers did not finish within 20 minutes at typical, which would put CI far past its time.
+The layout key of the multiplier is set in `signoff/matkap.toml`, so the filter benches simulate the four multipliers as Magic extracts them (capacitance only, about 2,400 parasitic capacitors each), without the schematic's wire-load estimates, and the filter's sign-off also runs DRC and LVS on the drawn multiplier. Two benches run the multiplier's schematic instead, under the name of its probe variant, which the sign-off does not replace: the stability bench, which breaks the multiplier's inner loops at named devices, and the headroom bench, which reads VDS and VDSsat of named devices. The extraction numbers its devices anew, so neither can run on it. In single runs of `signoff sim` at typical on this machine, the ac bench took 88 s with the extracted multipliers and 55 s with the schematic.
 
 ## Crossings
 
-`make crossings` runs the block benches once at the crossings of the specification's ranges, from `crossings/crossings.toml`, which CI does not run, and writes `build/crossings/results.md`. The figures below come from single runs of `signoff sim` on the schematic netlists of the revision before the drawn one (commit 1dc65f2); the multiplier was not part of these benches, except in the wake runs. The ac and mult_ac benches at the crossings and the headroom of the thd benches at vcm of 0.9 V and 1.1 V were not run on the final design.
+`make crossings` runs the block benches once at the crossings of the specification's ranges, from `crossings/crossings.toml`, which CI does not run, and writes `build/crossings/results.md`. The figures below come from that target's single runs of `signoff sim` at commit a0b3516, with the multiplier extracted from its layout (the headroom bench runs its schematic, see the layout section) and every other cell from its schematic. All 36 runs reached their end.
 
-| Crossing | lshift delay | bias branches | OTA gain, crossover, margin | wake_wide |
-|---|---|---|---|---|
-| ss, wcs, 3.6 V, 1.32 V, 0 C | 2.67 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | |
-| ff, bcs, 3.0 V, 1.08 V, 100 C | 3.34 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | |
-| ff, wcs, 3.0 V, 1.08 V, 0 C | 2.75 ns | 10.14 uA | 87.2 dB, 13.4 MHz, 62 deg | |
-| ss, bcs, 3.6 V, 1.32 V, 100 C | 3.21 ns | 10.23 uA | 85.3 dB, 11.7 MHz, 50 deg | |
-| ss, wcs, 3.6 V, 1.08 V, 0 C | 4.70 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | ready 3.90 us, diff 5e-5 mV |
-| ff, bcs, 3.0 V, 1.32 V, 100 C | 2.71 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | ready 3.90 us, diff 1.2e-4 mV |
+| Crossing (MOS, passives, vdd, vddl, temperature) | lshift delay | bias branches | OTA gain, crossover, margin | mult_ac factors, ceq_ratio | ac cutoffs, ratio, Q wide and narrow | wake_wide |
+|---|---|---|---|---|---|---|
+| ss, wcs, 3.6 V, 1.32 V, 0 C | 2.67 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | 2.050, 20.28, 0.1011 | 42.0 kHz, 4.19 kHz, 0.0998, 0.73 and 0.71 | |
+| ff, bcs, 3.0 V, 1.08 V, 100 C | 3.34 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | 2.060, 20.20, 0.1020 | 60.2 kHz, 5.97 kHz, 0.0992, 0.71 and 0.67 | |
+| ff, wcs, 3.0 V, 1.08 V, 0 C | 2.75 ns | 10.14 uA | 87.2 dB, 13.4 MHz, 62 deg | 2.050, 20.29, 0.1011 | 42.0 kHz, 4.19 kHz, 0.0997, 0.73 and 0.71 | |
+| ss, bcs, 3.6 V, 1.32 V, 100 C | 3.21 ns | 10.23 uA | 85.3 dB, 11.7 MHz, 50 deg | 2.059, 20.17, 0.1021 | 60.2 kHz, 5.98 kHz, 0.0993, 0.71 and 0.67 | |
+| ss, wcs, 3.6 V, 1.08 V, 0 C | 4.70 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | 2.050, 20.28, 0.1011 | 42.0 kHz, 4.19 kHz, 0.0998, 0.73 and 0.71 | ready 3.90 us, diff 7.3e-05 mV |
+| ff, bcs, 3.0 V, 1.32 V, 100 C | 2.71 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | 2.060, 20.20, 0.1020 | 60.2 kHz, 5.97 kHz, 0.0992, 0.71 and 0.67 | ready 3.90 us, diff 7.6e-05 mV |
 
-Every level shifter held its output low with vddl absent, and its static current stayed at 1.4 nA or less.
+Every level shifter held its output low with vddl absent, and its static current stayed at 1.5 nA or less. Each of the wakes at the two crossings with the supplies apart raised ready and settled.
+
+The headroom bench ran at the slow and fast corners with vcm at the ends of its range:
+
+| Corner, vcm | headroom wide | headroom narrow |
+|---|---|---|
+| slow, 0.9 V | 0.148 V | 0.151 V |
+| slow, 1.1 V | 0.270 V | 0.267 V |
+| fast, 0.9 V | 0.109 V | 0.114 V |
+| fast, 1.1 V | 0.217 V | 0.217 V |
+
+With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at slow, the memory's cascode (MC) keep less than 0.2 V. That case stands in `signoff/pending` as headroom_vcm_low (see the failure note on the multiplier headroom at fast).
 
 ## Using the project
 
