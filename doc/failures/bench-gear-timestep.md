@@ -12,6 +12,6 @@ The settled output of these benches depends on the integration tolerances, becau
 
 The cause of the stops in the clocked benches inside ngspice and the PSP models was not found.
 
-The wake with iref absent still stopped at slow with "timestep too small" at the iref node, 0.87 us into the run with trapezoidal integration and 0.40 us with gear (then at a level shifter's input). With iref absent that node is held only by 10 MOhm, 1 pF and transistors in weak inversion. A resistor of 1 TOhm from every node to ground (`.options rshunt=1e12`), which draws 3.6 pA at most, let the run at slow reach its end with ready low. The same run with gmin raised to 1e-11 stopped as before. The fixture of the benches with the sequencer now sets it for all of them.
+The wake with iref absent still stopped at slow with "timestep too small" at the iref node, 0.87 us into the run with trapezoidal integration and 0.40 us with gear (then at a level shifter's input). With iref absent that node is held only by 10 MOhm, 1 pF and transistors in weak inversion. A resistor of 1 TOhm from every node to ground (`.options rshunt=1e12`), which draws 3.6 pA at most, let the run at slow reach its end with ready low. The same run with gmin raised to 1e-11 stopped as before. The wake_noiref bench sets it.
 
-With the extracted multipliers, the narrow-range wake at fast stopped the same way 0.75 us into the run, at the pd level shifter, on a clock edge with its breakpoints ahead of it, with rshunt set or not. Gear integration got through at typ, slow and fast, and so did trapezoidal integration with trtol=1 at fast. The wake_narrow bench now integrates by gear, which took 761 s and 778 s at typ and slow against about 375 s with trapezoidal integration.
+With the extracted multipliers, the narrow-range wake at fast stopped the same way 0.75 us into the run, at the pd level shifter, on a clock edge with its breakpoints ahead of it, and with rshunt set it stopped at the same time. Gear integration got through at typ, slow and fast, and so did trapezoidal integration with trtol=1 at fast. The wake_narrow bench now integrates by gear, which took 761 s and 778 s at typ and slow against about 375 s with trapezoidal integration.
