@@ -21,7 +21,7 @@ foreach range 0 1
   reset
 
   * Settle the operating point by a pseudo-transient, because Newton alone does not converge in the narrow range
-  optran 0 0 0 200n 40u 0
+  optran 0 0 0 50n 40u 0
   ac dec 100 50 5e6
   let h = mag(v(outp)-v(outn))
   let hdb = db(h)

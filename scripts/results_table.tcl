@@ -3,8 +3,9 @@
 set values [expr {$argc > 0 ? [lindex $argv 0] : "spec/values.csv"}]
 set configs {signoff/matkap.limits.toml signoff/matkap.toml}
 
-# Read the rows and their limits from the configuration
+# Read the rows and their limits from the configuration, and the drawn cells, which have a layout
 set rows {}
+set drawn {}
 foreach config $configs {
     set handle [open $config]
     set row {}
@@ -15,7 +16,14 @@ foreach config $configs {
             if {$inspec} { lappend rows $row }
             set row {}
             set inspec [expr {$line eq {[[spec]]}}]
+            set incell [expr {$line eq {[[cell]]}}]
             continue
+        }
+        if {[info exists incell] && $incell && [regexp {^name = "([^"]*)"$} $line -> cell]} {
+            set cellname $cell
+        }
+        if {[info exists incell] && $incell && [regexp {^layout = "[^"]+"$} $line]} {
+            lappend drawn $cellname
         }
         if {$inspec && [regexp {^(\w+) = "?([^"]*)"?$} $line -> key value]} {
             dict set row $key $value
@@ -73,9 +81,13 @@ foreach row $rows {
         lappend cells [show [expr {[dict exists $figures $name,$corner] ? [dict get $figures $name,$corner] : {}}]]
     }
     set source [expr {[dict exists $figures $name,source] ? [dict get $figures $name,source] : "not measured"}]
+    # The sign-off names a run schematic when any of its cells is, so a bench that
+    # simulates a drawn cell extracted is named here from the configuration
     set bench [lindex [split [dict get $row figure] .] 0]
     if {$source ne "not measured" && $bench in $probe_benches} {
         set source "schematic (multiplier's probe variant)"
+    } elseif {$source eq "schematic" && [llength $drawn] > 0} {
+        set source "extracted [join $drawn {, }], other cells schematic"
     }
     puts "| $name | $limit | $unit | [join $cells { | }] | $source |"
 }
