@@ -46,34 +46,34 @@ You wake the filter by raising en with the 10 MHz clock running. The sequencer r
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit c71feb9 (`.ci/run` on a clean clone, 2026-12-24). Every figure comes from the schematic netlists, because no block is drawn yet, and the model rows are not built. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed, or not measured, stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 8832855 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. The model rows are not built. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed, or not measured, stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| ratio | >= 0.097, <= 0.103 |  | 0.1007 | 0.1008 | 0.1007 | schematic |
-| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.0987 to 0.1012 (20 samples) |  |  | schematic |
-| cutoff_wide | >= 32500, <= 67500 | Hz | 5.017e+04 | 4.194e+04 | 6.001e+04 | schematic |
-| cutoff_narrow | >= 3250, <= 6750 | Hz | 5051 | 4226 | 6043 | schematic |
-| q_wide | >= 0.6, <= 0.85 |  | 0.68 | 0.6887 | 0.659 | schematic |
-| q_narrow | >= 0.6, <= 0.85 |  | 0.6754 | 0.6865 | 0.6453 | schematic |
-| thd_wide | <= -50 | dBc | -98.89 | -92.22 | -86.94 | schematic |
-| thd_narrow | <= -50 | dBc | -80.25 | -78.17 | -69.23 | schematic |
-| wake_wide_ready | <= 5 | us | 3.801 | 3.801 | 3.8 | schematic |
-| wake_wide_diff | <= 2 | mV | 1.966e-07 | 2.592e-07 | 1.029e-06 | schematic |
-| wake_wide_cm | <= 20 | mV | 0.0009823 | 0.001775 | 0.001256 | schematic |
-| wake_narrow_ready | <= 5 | us | 3.801 | 3.801 | 3.8 | schematic |
-| wake_narrow_diff | <= 2 | mV | 1.105e-06 | 4.992e-07 | 6.567e-06 | schematic |
-| wake_narrow_cm | <= 20 | mV | 0.05708 | 0.06009 | 0.05699 | schematic |
-| active_current | <= 1.1 | mA | 0.6804 |  |  | schematic |
-| powerdown_current | <= 2 | uA |  |  | 3.552 | schematic |
-| function_pass_typ | >= -1, <= 1 | dB | -0.06876 |  |  | schematic |
-| function_stop_typ | <= -30 | dB | -37.95 |  |  | schematic |
-| function_pass | >= -1, <= 1 | dB | -0.06876 | -0.0796 | -0.06402 | schematic |
-| function_stop | <= -30 | dB | -37.95 | -41.02 | -34.53 | schematic |
-| ota_dm_pm | >= 45 | deg | 93.38 | 95.37 | 90.67 | schematic |
-| ota_cm_pm | >= 45 | deg |  |  |  | not measured |
-| mult_pm | >= 45 | deg |  |  |  | not measured |
-| noise | <= 250 (stretch) | uV | 855.5 | 895.8 | 861.4 | schematic |
+| ratio | >= 0.097, <= 0.103 |  | 0.09958 | 0.0997 | 0.09962 | extracted mult, other cells schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09803 to 0.1003 (20 samples) |  |  | extracted mult, other cells schematic |
+| cutoff_wide | >= 32500, <= 67500 | Hz | 5.021e+04 | 4.195e+04 | 6.032e+04 | extracted mult, other cells schematic |
+| cutoff_narrow | >= 3250, <= 6750 | Hz | 5000 | 4183 | 6009 | extracted mult, other cells schematic |
+| q_wide | >= 0.6, <= 0.85 |  | 0.7206 | 0.7248 | 0.7096 | extracted mult, other cells schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6959 | 0.7043 | 0.6715 | extracted mult, other cells schematic |
+| thd_wide | <= -50 | dBc | -103 | -93.85 | -108.6 | extracted mult, other cells schematic |
+| thd_narrow | <= -50 | dBc | -94.3 | -78.06 | -101.6 | extracted mult, other cells schematic |
+| wake_wide_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
+| wake_wide_diff | <= 2 | mV | 0.0002067 | 5.634e-05 | 5.649e-05 | extracted mult, other cells schematic |
+| wake_wide_cm | <= 20 | mV | 0.002568 | 0.02357 | 0.002156 | extracted mult, other cells schematic |
+| wake_narrow_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
+| wake_narrow_diff | <= 2 | mV | 8.393e-05 | 5.005e-05 | 0.0001719 | extracted mult, other cells schematic |
+| wake_narrow_cm | <= 20 | mV | 0.03457 | 0.02988 | 0.04352 | extracted mult, other cells schematic |
+| active_current | <= 1.1 | mA | 0.7311 |  |  | extracted mult, other cells schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.91 | extracted mult, other cells schematic |
+| function_pass_typ | >= -1, <= 1 | dB | -0.02213 |  |  | extracted mult, other cells schematic |
+| function_stop_typ | <= -30 | dB | -39.88 |  |  | extracted mult, other cells schematic |
+| function_pass | >= -1, <= 1 | dB | -0.02213 | -0.02977 | -0.01828 | extracted mult, other cells schematic |
+| function_stop | <= -30 | dB | -39.88 | -43.03 | -36.27 | extracted mult, other cells schematic |
+| ota_dm_pm | >= 45 | deg | 75.27 | 79.49 | 70.16 | schematic (multiplier's probe variant) |
+| ota_cm_pm | >= 45 | deg | 61.13 | 65.07 | 55.51 | schematic (multiplier's probe variant) |
+| mult_pm | >= 45 | deg | 65.54 | 65.21 | 66.63 | schematic (multiplier's probe variant) |
+| noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.9 | extracted mult, other cells schematic |
 | model_cutoff_wide | <= 3 | % |  |  |  | not measured |
 | model_cutoff_narrow | <= 3 | % |  |  |  | not measured |
 | logic_failures | <= 0 |  |  |  |  | not measured |
@@ -83,30 +83,40 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | flow_hold_slow | >= 0 | ns |  |  |  | not measured |
 | flow_setup_fast | >= 0 | ns |  |  |  | not measured |
 | flow_hold_fast | >= 0 | ns |  |  |  | not measured |
-| wake_noiref | <= 0 |  | 0 | 0 | 0 | schematic |
-| headroom_wide | >= 0.2 | V | -0.0006029 | 0.02115 | -0.08678 | schematic |
-| headroom_narrow | >= 0.2 | V | 0.02268 | 0.04248 | -0.0593 | schematic |
-| wake_wide_diff_mismatch | <= 2 | mV |  |  |  | not measured |
-| wake_narrow_diff_mismatch | <= 2 | mV | 10.78 to 72.49 (10 samples) |  |  | schematic |
+| memory_noise | <= 0.5 (stretch) | nA | 3.973 | 2.848 | 7.184 | schematic (multiplier's probe variant) |
+| wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
+| headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
+| headroom_narrow | >= 0.2 | V | 0.2487 | 0.2426 | 0.2132 | schematic (multiplier's probe variant) |
+| wake_wide_diff_mismatch | <= 2 | mV | 0.5187 to 5.975 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_narrow_diff_mismatch | <= 2 | mV | 4.427 to 37.32 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_wide | <= 10 | mV | 0.3516 to 8.903 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_narrow | <= 10 | mV | 0.35 to 10.11 (10 samples) |  |  | extracted mult, other cells schematic |
 
-Noise is a stretch row and gates nothing. The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and signoff notes that such a point may leave a node floating or unsettled. No separate check for floating nodes was run. The wide-range wake row under mismatch reads as not measured because 2 of its 10 samples stopped with "timestep too small". The 8 others gave 1.8 mV to 9.8 mV, and 7 of them are over the limit. The bench first checks that a lone rppd gives 4kT/R. In the same CI run, the stability bench also printed each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 10.3, 10.1 and 9.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 119 and 104 degrees at typ and slow, with no unity crossing at fast, where the bench prints 180).
+Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 3.97 nA at typ, 2.85 nA at slow and 7.18 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the same CI run the stability bench also printed each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 13.5, 13.1 and 12.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 137, 110 and 180 degrees; 180 is printed where the loop has no unity crossing, with its largest gain, mult_n_gmax_db, beside it). The powerdown bench split its 1.29 uA from vddl and 0.62 uA from vdd at fast, with a shutdown tail of 5.72 uA 1.5 us to 3.5 us after en fell.
 
 ### Simulation cost
 
-The transient benches were timed as single runs of `signoff sim` on this machine, one ngspice thread each. The burst clock keeps the clocked part of each wake run to 4.4 us, and the powerdown bench alone keeps its clock running.
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 8832855 on this machine's 8 cores they were 2129 s and 266.1 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges).
 
-| Bench | Corner | CPU time of one run |
-|---|---|---|
-| function | typ | 640 s |
-| wake_wide | fast | 240 s |
-| wake_narrow | slow | 250 s |
-| wake_noiref | typ | 230 s |
-| powerdown | fast | 440 s (two transients, vddl present and absent) |
-| thd_wide | typ | 40 s |
-| thd_narrow | all three | 78 s together |
-| supply | typ | 23 s |
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in that CI run, 8 runs at a time, one ngspice thread each (total 257 minutes).
 
-A whole `signoff run` is about 205 CPU-minutes, and 90 of them are the 20 mismatch samples of the wake rows. `.ci/run` prints its wall time on its last line. On this machine's 8 cores it took 1663 s (28 minutes).
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| function | 3 | 49.5 min | 1030 s |
+| ac | 23 | 40.2 min | 120 s |
+| stability | 3 | 38.3 min | 818 s |
+| wake_narrow | 3 | 30.3 min | 637 s |
+| wake_wide | 3 | 20.7 min | 430 s |
+| powerdown | 1 | 20.6 min | 1238 s |
+| wake_noiref | 3 | 16.8 min | 355 s |
+| settle_narrow | 10 | 14.4 min | 94 s |
+| settle_wide | 10 | 13.5 min | 88 s |
+| thd_wide | 3 | 3.8 min | 81 s |
+| noise | 3 | 3.4 min | 95 s |
+| thd_narrow | 3 | 3.0 min | 69 s |
+| headroom | 3 | 2.2 min | 46 s |
+| supply | 1 | 0.5 min | 27 s |
+| mult_noise | 3 | 0.1 min | 2 s |
 
 ## Layout of the multiplier
 
