@@ -343,7 +343,10 @@ table.
      - Clocked bursts dominate CI time.
      - serious
      - Clock-free wakes for the mismatch rows; the locked wake rows keep the
-       mapped sequencer.
+       mapped sequencer. With the multiplier extracted the CI run of commit
+       8832855 still took 2129 s and 266.1 CPU-minutes, against 30 minutes
+       and about 150, and stands in ``signoff/pending`` as ci_time (failure
+       note on the CI time with the extracted multiplier).
      - ``.ci/run`` prints wall and CPU time.
    * - W5
      - The measurement tests left out every worst-picker, and a loop with no

@@ -10,6 +10,7 @@ foreach config $configs {
     set handle [open $config]
     set row {}
     set inspec 0
+    set incell 0
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {[string index $line 0] eq "\["} {
@@ -19,10 +20,8 @@ foreach config $configs {
             set incell [expr {$line eq {[[cell]]}}]
             continue
         }
-        if {[info exists incell] && $incell && [regexp {^name = "([^"]*)"$} $line -> cell]} {
-            set cellname $cell
-        }
-        if {[info exists incell] && $incell && [regexp {^layout = "[^"]+"$} $line]} {
+        if {$incell && [regexp {^name = "([^"]*)"$} $line -> cellname]} continue
+        if {$incell && [regexp {^layout = "[^"]+"$} $line]} {
             lappend drawn $cellname
         }
         if {$inspec && [regexp {^(\w+) = "?([^"]*)"?$} $line -> key value]} {
