@@ -54,6 +54,11 @@ build/seq/matkap_seq.spice: rtl/matkap_seq.sv scripts/synth_seq.tcl scripts/veri
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl -l build/seq/yosys.log
 	tclsh scripts/verilog_to_spice.tcl build/seq/matkap_seq.v $@
 
+# Run the sequencer through the stock OpenROAD flow, results in build/flow
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
+
 # Draw the multiplier
 layout: build/layout/mult.gds
 
@@ -71,9 +76,9 @@ picture: build/layout/mult.gds
 typ: all
 	tclsh scripts/run_typ.tcl
 
-# Test the loop-gain reader and the noise ranking on known answers
+# Run the measurement tests
 test:
-	tclsh scripts/test_measurements.tcl
+	tclsh tests/run.tcl
 
 # Sign off every configuration
 check: all test
@@ -85,3 +90,13 @@ crossings: all
 
 clean:
 	rm -rf build spec
+
+# Draw the datasheet plots from runs of their benches, in build/plots
+.PHONY: plots
+plots: all
+	tclsh scripts/plots.tcl
+
+# Run the telemetry record through the model and plot it
+.PHONY: record
+record: all
+	tclsh scripts/plots.tcl record

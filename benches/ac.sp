@@ -23,21 +23,16 @@ foreach range 0 1
   * Settle the operating point by a pseudo-transient, because Newton alone does not converge in the narrow range
   optran 0 0 0 50n 40u 0
   ac dec 100 50 5e6
-  let h = mag(v(outp)-v(outn))
-  let hdb = db(h)
-  let phase = 180/pi*cph(v(outp)-v(outn))
+
+  * Read the cutoff and Q, with the passband at f0/100
   if $range = 0
     let f0 = 50e3
   else
     let f0 = 5e3
   end
   let flow = f0/100
-  meas ac glow find hdb at=$&flow
-  let g3 = glow - 3
-  meas ac f3 when hdb=$&g3 fall=1
-  meas ac f90 when phase=-90 fall=1
-  meas ac h90 find h at=$&f90
-  let q = h90/(10^(glow/20))
+  let vout = v(outp) - v(outn)
+  source benches/fixtures/cutoff.ctl
   if $range = 0
     set cutwide = $&f3
     set qwide = $&q
@@ -48,9 +43,6 @@ foreach range 0 1
 
   * Check that the operating point had settled
   source benches/fixtures/drift.ctl
-  if $driftmv > $worstdrift
-    set worstdrift = $driftmv
-  end
 end
 
 let ratio = $cutnarrow/$cutwide

@@ -38,40 +38,20 @@ if tlast < 2.999u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
-
-* Print each branch current once settled, and the spread over the six
-meas tran io1 avg i(vso1) from=2.5u to=3u
-meas tran io2 avg i(vso2) from=2.5u to=3u
-meas tran im1 avg i(vsm1) from=2.5u to=3u
-meas tran im2 avg i(vsm2) from=2.5u to=3u
-meas tran im3 avg i(vsm3) from=2.5u to=3u
-meas tran im4 avg i(vsm4) from=2.5u to=3u
-let branches = 1e6*vector(6)
-let branches[0] = 1e6*io1
-let branches[1] = 1e6*io2
-let branches[2] = 1e6*im1
-let branches[3] = 1e6*im2
-let branches[4] = 1e6*im3
-let branches[5] = 1e6*im4
-let bmin = minimum(branches)
-let bmax = maximum(branches)
-echo "bias_branch_min_ua = $&bmin"
-echo "bias_branch_max_ua = $&bmax"
-
-* Time from pd_n to bias_ok high
-let okmid = vddl/2
-meas tran tok when v(bias_ok)=okmid rise=1 td=0.2u
-let okus = 1e6*(tok - 0.2u)
-echo "bias_ok_us = $&okus"
+set onplot = $curplot
 
 * Power down again and read what is left
 alterparam pdv=0
 reset
 tran 2n 1u 0 10n uic
-meas tran ipd avg i(vdd) from=0.8u to=1u
-meas tran okpd max v(bias_ok) from=0.5u to=1u
-let ipdna = 1e9*abs(ipd)
-echo "bias_pd_na = $&ipdna"
-echo "bias_ok_pd_v = $&okpd"
+set offplot = $curplot
+
+* Read the branch currents, the time to bias_ok and the powered-down state
+source benches/fixtures/bias.ctl
+echo "bias_branch_min_ua = $bmin"
+echo "bias_branch_max_ua = $bmax"
+echo "bias_ok_us = $okus"
+echo "bias_pd_na = $ipdna"
+echo "bias_ok_pd_v = $okpd"
 .endc
 .end

@@ -53,95 +53,23 @@ if tlast < tstop*0.9999
   echo "transient stopped early at $&tlast s"
   quit 1
 end
+
+* Read the tones against their 0.125 V input, and the range change
 let vd = v(outp) - v(outn)
-let wlow = 2*pi*fwide/10
-let whigh = 2*pi*10*fwide
-let nlow = 2*pi*fnarrow/10
-let nhigh = 2*pi*10*fnarrow
-let twideend = twide + lwide
-let tnarrowend = tnarrow + lnarrow
+let tone = 0.125
+source benches/fixtures/tones.ctl
 
-* Wide range: project the output on each tone over one whole period of f0/10
-let cw1 = vd*cos(wlow*time)
-let sw1 = vd*sin(wlow*time)
-let cw2 = vd*cos(whigh*time)
-let sw2 = vd*sin(whigh*time)
-meas tran iaw1 integ cw1 from=$&twide to=$&twideend
-meas tran ibw1 integ sw1 from=$&twide to=$&twideend
-meas tran iaw2 integ cw2 from=$&twide to=$&twideend
-meas tran ibw2 integ sw2 from=$&twide to=$&twideend
-let awp = sqrt(iaw1^2 + ibw1^2)*2/lwide
-let aws = sqrt(iaw2^2 + ibw2^2)*2/lwide
-
-* Narrow range: the window is half a period of f0/10, so the offset and that tone
-* are fitted together by least squares (normal equations of 1, cos, sin, solved by Cramer's rule).
-* The window holds whole periods of 10 f0, which is then projected from what the fit leaves.
-let one = vd*0 + 1
-let c1 = cos(nlow*time)
-let s1 = sin(nlow*time)
-let c1c1 = c1*c1
-let s1s1 = s1*s1
-let c1s1 = c1*s1
-let vc1 = vd*c1
-let vs1 = vd*s1
-meas tran gwin integ one from=$&tnarrow to=$&tnarrowend
-meas tran gc integ c1 from=$&tnarrow to=$&tnarrowend
-meas tran gs integ s1 from=$&tnarrow to=$&tnarrowend
-meas tran gcc integ c1c1 from=$&tnarrow to=$&tnarrowend
-meas tran gss integ s1s1 from=$&tnarrow to=$&tnarrowend
-meas tran gcs integ c1s1 from=$&tnarrow to=$&tnarrowend
-meas tran rv integ vd from=$&tnarrow to=$&tnarrowend
-meas tran rc integ vc1 from=$&tnarrow to=$&tnarrowend
-meas tran rs integ vs1 from=$&tnarrow to=$&tnarrowend
-let det = gwin*(gcc*gss - gcs*gcs) - gc*(gc*gss - gcs*gs) + gs*(gc*gcs - gcc*gs)
-let dcn = (rv*(gcc*gss - gcs*gcs) - gc*(rc*gss - gcs*rs) + gs*(rc*gcs - gcc*rs))/det
-let an1 = (gwin*(rc*gss - gcs*rs) - rv*(gc*gss - gcs*gs) + gs*(gc*rs - rc*gs))/det
-let bn1 = (gwin*(gcc*rs - rc*gcs) - gc*(gc*rs - rc*gs) + rv*(gc*gcs - gcc*gs))/det
-let anp = sqrt(an1^2 + bn1^2)
-let resid = vd - dcn - an1*c1 - bn1*s1
-let cn2 = resid*cos(nhigh*time)
-let sn2 = resid*sin(nhigh*time)
-meas tran ian2 integ cn2 from=$&tnarrow to=$&tnarrowend
-meas tran ibn2 integ sn2 from=$&tnarrow to=$&tnarrowend
-let ans = sqrt(ian2^2 + ibn2^2)*2/lnarrow
-let passwide = 20*log10(awp/0.125)
-let stopwide = 20*log10(aws/0.125)
-let passnarrow = 20*log10(anp/0.125)
-let stopnarrow = 20*log10(ans/0.125)
+* Print each range and the worse of the two
 echo "pass_wide_db = $&passwide"
 echo "pass_narrow_db = $&passnarrow"
 echo "stop_wide_db = $&stopwide"
 echo "stop_narrow_db = $&stopnarrow"
-
-* Report the worse range of each
-if abs(passwide) > abs(passnarrow)
-  let passdb = passwide
-else
-  let passdb = passnarrow
-end
-if stopwide > stopnarrow
-  let stopdb = stopwide
-else
-  let stopdb = stopnarrow
-end
 echo "pass_db = $&passdb"
 echo "stop_db = $&stopdb"
 
-* Output error when ready rises after the range change, against the settled narrow response.
-* The 10 f0 tone still passes through the hold configuration, so it dominates this figure.
-meas tran tready1 when v(ready)=0.6 rise=1
-meas tran tready2 when v(ready)=0.6 rise=2
-meas tran vready find vd at=$&tready2
-let tr = tready2
-let fit = dcn + an1*cos(nlow*tr) + bn1*sin(nlow*tr) + (ian2*cos(nhigh*tr) + ibn2*sin(nhigh*tr))*2/lnarrow
-let rcerr = 1000*abs(vready - fit)
-let rcready = 1e6*(tready2 - trc)
+* Print the range change
 echo "range_change_error_mv = $&rcerr"
 echo "range_change_ready_us = $&rcready"
-
-* Differential DC output in the narrow window, which starts 6 decay times after ready
-let rcoffset = 1000*abs(dcn)
-let rcafter = 1e6*(tnarrow - trc)
 echo "range_change_offset_mv = $&rcoffset"
 echo "range_change_offset_after_us = $&rcafter"
 .endc

@@ -65,35 +65,7 @@ foreach range 0 1
   end
 
   * Find the worst VDS - VDSsat over the run, from rest to the peaks of the tone
-  * A vector of one value means that the save did not take, so the run stops.
-  let headroom = 10
-  set worstmult = none
-  set worstdev = none
-  foreach mult $mults
-    foreach kind 1 2
-      if $kind = 1
-        set devs = ( $pdevs )
-        set model = nsg13_hv_pmos
-      else
-        set devs = ( $ndevs )
-        set model = nsg13_hv_nmos
-      end
-      foreach dev $devs
-        let vds = @n.xdut.xbq.{$mult}.{$dev}.{$model}[vds]
-        let vdss = @n.xdut.xbq.{$mult}.{$dev}.{$model}[vdss]
-        if length(vds) < length(time)
-          echo "headroom: $dev in $mult was not saved over the run"
-          quit 1
-        end
-        let least = vecmin(abs(vds) - abs(vdss))
-        if least < headroom
-          let headroom = least
-          set worstmult = $mult
-          set worstdev = $dev
-        end
-      end
-    end
-  end
+  source benches/fixtures/headroom.ctl
   echo "worst multiplier device: $worstdev in $worstmult"
   if $range = 0
     echo "headroom_wide_v = $&headroom"

@@ -42,28 +42,27 @@ optran 0 0 0 200n 200u 0
 alterparam rngv=0
 reset
 ac lin 1 50e3 50e3
-let ceq_wide = imag(i(vn))/(2*pi*frequency)
-let cref_wide = -imag(i(vcref))/(2*pi*frequency)
-let factor_wide = ceq_wide/cref_wide
+set wideplot = $curplot
+let loss_wide_deg = 180/pi*atan(real(i(vn))/imag(i(vn)))
 
 alterparam rngv=1
 reset
 ac lin 1 5e3 5e3
-let ceq_narrow = imag(i(vn))/(2*pi*frequency)
-let cref_narrow = -imag(i(vcref))/(2*pi*frequency)
-let factor_narrow = ceq_narrow/cref_narrow
+set narrowplot = $curplot
+let loss_narrow_deg = 180/pi*atan(real(i(vn))/imag(i(vn)))
 
 * Print the figures
-let ceq_wide_pf = ac1.ceq_wide*1e12
-let ceq_narrow_pf = ceq_narrow*1e12
-let c_pf = cref_narrow*1e12
-let factor_wide = ac1.factor_wide
-let ceq_ratio = ac1.ceq_wide/ceq_narrow
+source benches/fixtures/ceq.ctl
 echo "c_pf = $&c_pf"
 echo "ceq_wide_pf = $&ceq_wide_pf"
 echo "ceq_narrow_pf = $&ceq_narrow_pf"
 echo "factor_wide = $&factor_wide"
 echo "factor_narrow = $&factor_narrow"
 echo "ceq_ratio = $&ceq_ratio"
+
+* Loss angle of each Ceq, which lowers the filter's Q
+let loss_wide_deg = ac1.loss_wide_deg
+echo "loss_wide_deg = $&loss_wide_deg"
+echo "loss_narrow_deg = $&loss_narrow_deg"
 .endc
 .end

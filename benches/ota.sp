@@ -21,13 +21,11 @@ cln outn 0 7p
 set num_threads=1
 op
 ac dec 20 10 1g
-let gain = db(v(outp) - v(outn))
-let phase = 180/pi*cph(v(outp) - v(outn))
-meas ac gdc find gain at=10
-meas ac fu when gain=0 fall=1
-meas ac pu find phase at=fu
-let ugfmhz = fu/1e6
-let pm = 180 + pu
+
+* Read the gain from 10 Hz, the unity-gain frequency and the phase margin
+let vout = v(outp) - v(outn)
+let flow = 10
+source benches/fixtures/openloop.ctl
 echo "ota_gain_db = $&gdc"
 echo "ota_ugf_mhz = $&ugfmhz"
 echo "ota_pm_deg = $&pm"

@@ -34,20 +34,7 @@ if tlast < 15.99u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
-let isup = -(i(vdd) + i(vddl))
-meas tran ion avg isup from=14u to=16u
-meas tran itail avg isup from=6u to=8u
-set pdon = $&ion
-let tailua = 1e6*itail
-echo "pd_tail_ua = $&tailua"
-
-* Split the steady state by supply
-let ilow = -i(vddl)
-meas tran ionl avg ilow from=14u to=16u
-let pdlow = 1e6*ionl
-let pdhigh = 1e6*(ion - ionl)
-echo "pd_vddl_part_ua = $&pdlow"
-echo "pd_vdd_part_ua = $&pdhigh"
+set onplot = $curplot
 
 * Repeat with vddl absent
 alterparam vddlon=0
@@ -60,19 +47,19 @@ if tlast < 7.99u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
-let isup = -(i(vdd) + i(vddl))
-meas tran ioff avg isup from=6u to=8u
-set pdoff = $&ioff
+set offplot = $curplot
 
-let pdvddl = 1e6*$pdon
-let pdnovddl = 1e6*$pdoff
-echo "pd_vddl_ua = $&pdvddl"
-echo "pd_novddl_ua = $&pdnovddl"
-if pdvddl > pdnovddl
-  let pdua = pdvddl
-else
-  let pdua = pdnovddl
-end
-echo "pd_ua = $&pdua"
+* Read both runs over windows of 20 clock cycles
+set tclk = 100n
+set twindow = 2u
+set tsteady = 14u
+set ttail = 6u
+source benches/fixtures/powerdown.ctl
+echo "pd_tail_ua = $tailua"
+echo "pd_vddl_part_ua = $pdlow"
+echo "pd_vdd_part_ua = $pdhigh"
+echo "pd_vddl_ua = $pdvddl"
+echo "pd_novddl_ua = $pdnovddl"
+echo "pd_ua = $pdua"
 .endc
 .end

@@ -48,16 +48,7 @@ if biasmin < 0
 end
 
 * Measure from ready against the settled value
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn))/2
-let vdend = vd[length(vd)-1]
-let ddev = abs(vd - vdend)
-let cdev = abs(vc - vc[length(vc)-1])
-meas tran dmax max ddev from=$&tready to=$&tstop
-meas tran cmax max cdev from=$&tready to=$&tstop
-let diffmv = 1000*dmax
-let cmmv = 1000*cmax
-let offsetmv = 1000*abs(vdend)
+source benches/fixtures/settle.ctl
 echo "diff_mv = $&diffmv"
 echo "cm_mv = $&cmmv"
 echo "offset_mv = $&offsetmv"

@@ -15,14 +15,16 @@ vin insrc 0 1.0
 .control
 set num_threads=1
 set worstdrift = 0
-set otadm = 1e3
-set otacm = 1e3
-set otamhz = 1e3
-set follower = 1e3
-set copys = 1e3
-set copyw = 1e3
-set copyn = 1e3
-set summing = 1e3
+
+* Collect the margins of each group of loops
+set otadm = ( )
+set otacm = ( )
+set otamhz = ( )
+set follower = ( )
+set copys = ( )
+set copyw = ( )
+set copyn = ( )
+set summing = ( )
 
 * Save the probe nodes and currents of every cut
 foreach stage 1 2
@@ -57,9 +59,6 @@ foreach pass 1 2 3
 
   * Check that the pseudo-transient has settled
   source benches/fixtures/drift.ctl
-  if $driftmv > $worstdrift
-    set worstdrift = $driftmv
-  end
 
   foreach stage 1 2
     set ota = xdut.xbq.xi{$stage}.xota
@@ -73,12 +72,8 @@ foreach pass 1 2 3
     set labels = ( dmp dmn )
     set signs = ( 1 -1 )
     source benches/fixtures/loopgain.ctl
-    if $loopmargin < $otadm
-      set otadm = $loopmargin
-    end
-    if $loopmhz < $otamhz
-      set otamhz = $loopmhz
-    end
+    set otadm = ( $otadm $loopmargin )
+    set otamhz = ( $otamhz $loopmhz )
 
     * Common-mode loop of the OTA
     set loop = ota{$stage}_cm_$mode
@@ -87,9 +82,7 @@ foreach pass 1 2 3
     set labels = ( cm )
     set signs = ( 1 )
     source benches/fixtures/loopgain.ctl
-    if $loopmargin < $otacm
-      set otacm = $loopmargin
-    end
+    set otacm = ( $otacm $loopmargin )
 
     * Loop through the summing nodes, cut at every multiplier gate that senses one
     set loop = integrator{$stage}_n_$mode
@@ -98,9 +91,7 @@ foreach pass 1 2 3
     set labels = ( sum ref sum ref )
     set signs = ( -1 1 1 -1 )
     source benches/fixtures/loopgain.ctl
-    if $loopmargin < $summing
-      set summing = $loopmargin
-    end
+    set summing = ( $summing $loopmargin )
   end
 
   * Follower amplifier of one multiplier of the second integrator
@@ -111,18 +102,14 @@ foreach pass 1 2 3
   set labels = ( follower )
   set signs = ( 1 )
   source benches/fixtures/loopgain.ctl
-  if $loopmargin < $follower
-    set follower = $loopmargin
-  end
+  set follower = ( $follower $loopmargin )
 
   * S-side copy follower
   set loop = mult2_copys_$mode
   set group = mult_copys
   set labels = ( copys )
   source benches/fixtures/loopgain.ctl
-  if $loopmargin < $copys
-    set copys = $loopmargin
-  end
+  set copys = ( $copys $loopmargin )
 
   * A-side copy follower of the selected range, the other one being cut off
   if $pass = 2
@@ -130,27 +117,46 @@ foreach pass 1 2 3
     set group = mult_copyn
     set labels = ( copyn )
     source benches/fixtures/loopgain.ctl
-    if $loopmargin < $copyn
-      set copyn = $loopmargin
-    end
+    set copyn = ( $copyn $loopmargin )
   else
     set loop = mult2_copyw_$mode
     set group = mult_copyw
     set labels = ( copyw )
     source benches/fixtures/loopgain.ctl
-    if $loopmargin < $copyw
-      set copyw = $loopmargin
-    end
+    set copyw = ( $copyw $loopmargin )
   end
 end
 
+* Take the worst loop of each group
+set values = ( $otadm )
+source benches/fixtures/least.ctl
+set otadm = $least
+set values = ( $otacm )
+source benches/fixtures/least.ctl
+set otacm = $least
+set values = ( $otamhz )
+source benches/fixtures/least.ctl
+set otamhz = $least
+set values = ( $follower )
+source benches/fixtures/least.ctl
+set follower = $least
+set values = ( $copys )
+source benches/fixtures/least.ctl
+set copys = $least
+set values = ( $copyw )
+source benches/fixtures/least.ctl
+set copyw = $least
+set values = ( $copyn )
+source benches/fixtures/least.ctl
+set copyn = $least
+set values = ( $summing )
+source benches/fixtures/least.ctl
+set summing = $least
+
 * Take the worst loop of the multiplier
-set multpm = $follower
-foreach margin $copys $copyw $copyn $summing
-  if $margin < $multpm
-    set multpm = $margin
-  end
-end
+set values = ( $follower $copys $copyw $copyn $summing )
+source benches/fixtures/least.ctl
+set multpm = $least
 
 echo "op_drift_mv = $worstdrift"
 echo "ota_dm_pm_deg = $otadm"

@@ -22,31 +22,23 @@ if tlast < 2.299m
   echo "transient stopped early at $&tlast s"
   quit 1
 end
-let vd = v(outp) - v(outn)
 
 * Project on the first five harmonics over two whole periods
-let h2sum = 0
-let k = 1
-while k <= 5
-  let fk = k*1e3
-  let ck = vd*cos(2*pi*fk*time)
-  let sk = vd*sin(2*pi*fk*time)
-  meas tran ak integ ck from=300u to=2.3m
-  meas tran bk integ sk from=300u to=2.3m
-  if k = 1
-    let fund = ak^2 + bk^2
-  else
-    let h2sum = h2sum + ak^2 + bk^2
-  end
-  let k = k + 1
-end
-let thd = 10*log10(h2sum/fund)
+let vd = v(outp) - v(outn)
+let ftone = 1e3
+let tfrom = 300u
+let tto = 2.3m
+source benches/fixtures/thd.ctl
 echo "thd_dbc = $&thd"
+
+* Write the output for the datasheet's spectrum
+wrdata thd_wave.txt vd
 
 * Check that the operating point had settled, with the tone off
 alter @vip[sin] = [ 1.0 0 1e3 ]
 alter @vin[sin] = [ 1.0 0 1e3 ]
+set worstdrift = 0
 source benches/fixtures/drift.ctl
-echo "op_drift_mv = $driftmv"
+echo "op_drift_mv = $worstdrift"
 .endc
 .end

@@ -36,13 +36,9 @@ if tlast < 5.99u
   quit 1
 end
 
-* Ready must stay low while nothing is biased
-meas tran readymax max v(ready) from=0.3u to=6u
-if readymax > 0.6
-  let readyhigh = 1
-else
-  let readyhigh = 0
-end
+* Ready must stay low from the start of en's edge while nothing is biased
+let tenable = 0.3u
+source benches/fixtures/ready_low.ctl
 echo "ready_high = $&readyhigh"
 .endc
 .end

@@ -31,19 +31,17 @@ if tlast < 99.9u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
-meas tran tready when v(ready)=0.6 rise=1
-let readyus = 1e6*(tready - 0.3005u)
+
+* Write the outputs and ready for the datasheet's plot
+wrdata wake.txt v(outp) v(outn) v(ready)
+
+* Time ready from the middle of en's edge
+let tenable = 0.3005u
+source benches/fixtures/ready.ctl
 echo "ready_us = $&readyus"
 
 * Deviation from the settled value from ready onward
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn))/2
-let ddev = abs(vd - vd[length(vd)-1])
-let cdev = abs(vc - vc[length(vc)-1])
-meas tran dmax max ddev from=$&tready to=100u
-meas tran cmax max cdev from=$&tready to=100u
-let diffmv = 1000*dmax
-let cmmv = 1000*cmax
+source benches/fixtures/settle.ctl
 echo "diff_mv = $&diffmv"
 echo "cm_mv = $&cmmv"
 .endc

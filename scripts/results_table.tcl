@@ -39,13 +39,20 @@ if {![file readable $values]} {
 }
 set figures [dict create]
 set handle [open $values]
-gets $handle
+if {[gets $handle header] < 0 || $header ne "row,where,value,unit,netlist"} {
+    puts stderr "results_table: $values does not start with the header row,where,value,unit,netlist"
+    exit 1
+}
 while {[gets $handle line] >= 0} {
-    if {[llength [set fields [split $line ,]]] < 5} {
+    if {[llength [set fields [split $line ,]]] != 5} {
         puts stderr "results_table: unreadable line: $line"
         exit 1
     }
     lassign $fields name where value unit netlist
+    if {![string is double -strict $value]} {
+        puts stderr "results_table: value of $name is not a number: $line"
+        exit 1
+    }
     set corner [lindex $where 0]
     dict lappend figures $name,$corner $value
     dict set figures $name,source $netlist
@@ -85,6 +92,12 @@ foreach row $rows {
     set bench [lindex [split [dict get $row figure] .] 0]
     if {$source ne "not measured" && $bench in $probe_benches} {
         set source "schematic (multiplier's probe variant)"
+    } elseif {$source ne "not measured" && $bench eq "logic"} {
+        set source "RTL and mapped netlist, Icarus"
+    } elseif {$source ne "not measured" && $bench eq "flow"} {
+        set source "routed sequencer, OpenROAD"
+    } elseif {$source eq "schematic" && $bench eq "model" && [llength $drawn] > 0} {
+        set source "model against extracted [join $drawn {, }], other cells schematic"
     } elseif {$source eq "schematic" && [llength $drawn] > 0} {
         set source "extracted [join $drawn {, }], other cells schematic"
     }

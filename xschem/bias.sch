@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/gen/bias.tcl from its device table. Edit the table and rerun it.} -400 -760 0 0 0.2 0.2 {}
 T {Bias mirror} -400 -700 0 0 0.6 0.6 {}
 C {iopin.sym} -300 -610 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -580 0 0 {name=p2 lab=vss}
@@ -319,4 +320,3 @@ C {lab_pin.sym} 2300 750 1 0 {name=l119 sig_type=std_logic lab=mult4}
 N 2300 830 2300 850 {lab=vss}
 C {lab_pin.sym} 2300 850 3 0 {name=l120 sig_type=std_logic lab=vss}
 T {wire load} 2345 845 0 0 0.2 0.2 {}
-T {Drawn by xschem/gen/bias.tcl from its device table. Edit the table and rerun it.} -400 -760 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/gen/lshift.tcl from its device table. Edit the table and rerun it.} -400 -1420 0 0 0.2 0.2 {}
 T {Level shifter 1.2 V to 3.3 V} -400 -1360 0 0 0.6 0.6 {}
 C {iopin.sym} -300 -1270 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -1240 0 0 {name=p2 lab=vddl}
@@ -255,4 +256,3 @@ C {lab_pin.sym} 1500 500 3 0 {name=l94 sig_type=std_logic lab=vss}
 T {wire load} 1545 495 0 0 0.2 0.2 {}
 T {The string biases MPSENSE below threshold while vddl is up, so it costs leakage only.} 2500 300 0 0 0.3 0.3 {}
 T {Without vddl, off rises to about 1.5 V and MNOFF holds out low and outb high.} 2500 340 0 0 0.3 0.3 {}
-T {Drawn by xschem/gen/lshift.tcl from its device table. Edit the table and rerun it.} -400 -1420 0 0 0.2 0.2 {}

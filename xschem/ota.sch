@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/gen/ota.tcl from its device table. Edit the table and rerun it.} -400 -680 0 0 0.2 0.2 {}
 T {Fully differential OTA} -400 -620 0 0 0.6 0.6 {}
 C {iopin.sym} -300 -530 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -500 0 0 {name=p2 lab=vss}
@@ -304,4 +305,3 @@ N 3650 200 3650 220 {lab=vss}
 C {lab_pin.sym} 3650 220 3 0 {name=l108 sig_type=std_logic lab=vss}
 T {wire load} 3695 215 0 0 0.2 0.2 {}
 T {Two-stage fully differential OTA, resistive CMFB steering the stage-1 loads} -400 -700 0 0 0.3 0.3 {}
-T {Drawn by xschem/gen/ota.tcl from its device table. Edit the table and rerun it.} -400 -680 0 0 0.2 0.2 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by xschem/gen/tgate.tcl from its device table. Edit the table and rerun it.} -400 -460 0 0 0.2 0.2 {}
 T {Transmission gate} -400 -400 0 0 0.6 0.6 {}
 C {iopin.sym} -300 -310 0 0 {name=p1 lab=a}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=b}
@@ -43,4 +44,3 @@ C {lab_pin.sym} 700 -150 1 0 {name=l11 sig_type=std_logic lab=b}
 N 700 -70 700 -50 {lab=vss}
 C {lab_pin.sym} 700 -50 3 0 {name=l12 sig_type=std_logic lab=vss}
 T {wire load} 745 -55 0 0 0.2 0.2 {}
-T {Drawn by xschem/gen/tgate.tcl from its device table. Edit the table and rerun it.} -400 -460 0 0 0.2 0.2 {}

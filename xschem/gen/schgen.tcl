@@ -37,11 +37,13 @@ proc schgen::write {path title pinlist devices {notes {}} {generator {}}} {
     set stub 20
     set out [list {v {xschem version=3.4.5 file_version=1.2}} {G {}} {K {}} {V {}} {S {}} {E {}}]
 
+    # Name the generator in the first lines, above the title
     set top 0
     foreach device $devices {
         set top [expr {min($top, [lindex $device 3])}]
     }
     set top [expr {$top - 200}]
+    lappend out "T {Drawn by xschem/gen/$generator from its device table. Edit the table and rerun it.} -400 [expr {$top - 60}] 0 0 0.2 0.2 {}"
     lappend out "T {$title} -400 $top 0 0 0.6 0.6 {}"
 
     # Place the ports
@@ -99,12 +101,11 @@ proc schgen::write {path title pinlist devices {notes {}} {generator {}}} {
         }
     }
 
-    # Add the notes and the source line
+    # Add the notes
     foreach item $notes {
         lassign $item text x y
         lappend out "T {$text} $x $y 0 0 0.3 0.3 {}"
     }
-    lappend out "T {Drawn by xschem/gen/$generator from its device table. Edit the table and rerun it.} -400 [expr {$top - 60}] 0 0 0.2 0.2 {}"
 
     set channel [open $path w]
     puts $channel [join $out \n]

@@ -1,36 +1,11 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of the loop-gain reader and the noise ranking
+# Loop gain and noise ranking tests
 
-set failures 0
-
-proc check {name ok detail} {
-    global failures
-    if {$ok} {
-        puts "test_measurements: pass: $name"
-    } else {
-        puts "test_measurements: FAIL: $name ($detail)"
-        incr failures
-    }
-}
-
-proc near {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
-}
-
-# Run a deck or script and return its exit status and output
-proc run {args} {
-    set status 0
-    if {[catch {exec {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $status]} {
-            set status 1
-        }
-    }
-    list $status $output
-}
+set testname test_loopgain
+source [file join [file dirname [info script]] helpers.tcl]
 
 # Read the margins of the loops with known answers
-puts "test_measurements: running tests/cases/loopgain_cases.sp"
+puts "test_loopgain: running tests/cases/loopgain_cases.sp"
 lassign [run ngspice -b tests/cases/loopgain_cases.sp] status output
 check "loop decks run without error" [expr {$status == 0 && ![regexp {Error} $output]}] "exit $status"
 set margins [dict create]
@@ -65,7 +40,7 @@ check "loop below unity gives its largest gain, -6.02 dB" \
 
 # A loop that never crosses unity, and a cut without probes, must stop the run
 foreach {deck what} {loopgain_flat.sp "loop above unity everywhere" loopgain_missing.sp "cut without probes"} {
-    puts "test_measurements: running tests/cases/$deck"
+    puts "test_loopgain: running tests/cases/$deck"
     lassign [run ngspice -b tests/cases/$deck] status output
     check "$what fails" [expr {$status != 0}] "exit $status"
 }
@@ -89,8 +64,4 @@ check "missing noise file fails" [expr {$status != 0}] "exit $status"
 lassign [run tclsh scripts/noise_contributors.tcl [file normalize tests/cases/loopgain_flat.sp]] status output
 check "noise file without totals fails" [expr {$status != 0}] "exit $status"
 
-if {$failures > 0} {
-    puts "test_measurements: $failures failed"
-    exit 1
-}
-puts "test_measurements: all passed"
+finish
