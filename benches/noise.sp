@@ -48,7 +48,8 @@ let outuv = 1e6*sqrt(area)
 echo "out_uvrms = $&outuv"
 
 * Check that the operating point had settled
+set worstdrift = 0
 source benches/fixtures/drift.ctl
-echo "op_drift_mv = $driftmv"
+echo "op_drift_mv = $worstdrift"
 .endc
 .end

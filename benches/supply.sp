@@ -26,7 +26,8 @@ let activema = 1000*iavg
 echo "active_ma = $&activema"
 
 * Check that the operating point had settled
+set worstdrift = 0
 source benches/fixtures/drift.ctl
-echo "op_drift_mv = $driftmv"
+echo "op_drift_mv = $worstdrift"
 .endc
 .end
