@@ -129,7 +129,8 @@ table.
        filter.
      - Held. Every change of the synchronized range outside power-down
        restarts the hold.
-     - Logic bench, listed as not built.
+     - The ``logic`` bench's range changes in power-down, hold, settle and
+       ready.
    * - 4
      - The wake rows can pass with a large settling error in the narrow range.
      - Held. The wake benches run 300 us past ready in the narrow range and
@@ -354,4 +355,5 @@ table.
      - serious
      - A phase-margin reader that finds no crossing prints the loop's largest
        gain beside its margin.
-     - The stability bench; the measurement tests come with the logic work.
+     - The stability bench, and ``tests/test_least.tcl`` and
+       ``tests/test_loopgain.tcl`` with unequal margins in both orders.

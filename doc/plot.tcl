@@ -41,7 +41,7 @@ proc plot::label {value} {
 
 # Draw series {label points ...} into a PNG, points as {x y x y ...}
 # Options: -title, -xlabel, -ylabel, -xlog 0|1, -xrange {low high}, -yrange {low high},
-# -width, -height, -legend top-right|bottom-left|none.
+# -width, -height, -legend top-right|bottom-left|bottom-right|none.
 proc plot::draw {png series args} {
     variable colours
     variable font
@@ -166,8 +166,10 @@ proc plot::draw {png series args} {
     if {$option(-legend) ne "none"} {
         set y [expr {$top + 16}]
         set x [expr {$left + $plotwidth - 210}]
-        if {$option(-legend) eq "bottom-left"} {
+        if {$option(-legend) in {bottom-left bottom-right}} {
             set y [expr {$top + $plotheight - 16 * [llength $legend] / 2 + 8}]
+        }
+        if {$option(-legend) eq "bottom-left"} {
             set x [expr {$left + 10}]
         }
         foreach {name colour} $legend {

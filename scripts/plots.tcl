@@ -66,15 +66,18 @@ proc wake {} {
         set outp {}
         set outn {}
         set ready {}
+        set ready {}
         foreach {t p n r} $rows {
             lappend outp [expr {$t * 1e6}] $p
             lappend outn [expr {$t * 1e6}] $n
             lappend ready [expr {$t * 1e6}] [expr {0.5 + 0.5 * $r / 1.2}]
         }
-        lappend series "outp, $name" $outp "outn, $name" $outn "ready, $name" $ready
+        lappend series "outp, $name" $outp "outn, $name" $outn
     }
+    lappend series "ready, 50 kHz" $ready
     plot::draw $root/doc/wake.png $series -title "Wake-up at typical, zero input, extracted multiplier" \
-        -xlabel "Time (us)" -ylabel "Voltage (V); ready drawn from 0.5 to 1.0" -xrange {0 8}
+        -xlabel "Time (us), en rising at 0.3 us" -ylabel "Voltage (V), ready drawn from 0.5 to 1.0" -xrange {0 6} \
+        -legend bottom-right
 }
 
 # Project a sampled waveform on frequency f over [from, to] by the trapezoid rule

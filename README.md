@@ -46,7 +46,7 @@ You wake the filter by raising en with the 10 MHz clock running. The sequencer r
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 8832855 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. The model rows are not built. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed, or not measured, stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit f6f54e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -74,15 +74,15 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | ota_cm_pm | >= 45 | deg | 61.13 | 65.07 | 55.51 | schematic (multiplier's probe variant) |
 | mult_pm | >= 45 | deg | 65.54 | 65.21 | 66.63 | schematic (multiplier's probe variant) |
 | noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.9 | extracted mult, other cells schematic |
-| model_cutoff_wide | <= 3 | % |  |  |  | not measured |
-| model_cutoff_narrow | <= 3 | % |  |  |  | not measured |
-| logic_failures | <= 0 |  |  |  |  | not measured |
-| logic_unknowns | <= 0 |  |  |  |  | not measured |
-| flow_violations | <= 0 |  |  |  |  | not measured |
-| flow_setup_slow | >= 0 | ns |  |  |  | not measured |
-| flow_hold_slow | >= 0 | ns |  |  |  | not measured |
-| flow_setup_fast | >= 0 | ns |  |  |  | not measured |
-| flow_hold_fast | >= 0 | ns |  |  |  | not measured |
+| model_cutoff_wide | <= 3 | % | 0.318 | 0.239 | 0.442 | model against extracted mult, other cells schematic |
+| model_cutoff_narrow | <= 3 | % | 0.112 | 0.077 | 0.245 | model against extracted mult, other cells schematic |
+| logic_failures | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
+| logic_unknowns | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
+| flow_violations | <= 0 |  | 0 |  |  | routed sequencer, OpenROAD |
+| flow_setup_slow | >= 0 | ns | 8.841 |  |  | routed sequencer, OpenROAD |
+| flow_hold_slow | >= 0 | ns | 0.4243 |  |  | routed sequencer, OpenROAD |
+| flow_setup_fast | >= 0 | ns | 9.526 |  |  | routed sequencer, OpenROAD |
+| flow_hold_fast | >= 0 | ns | 0.1452 |  |  | routed sequencer, OpenROAD |
 | memory_noise | <= 0.5 (stretch) | nA | 3.973 | 2.848 | 7.184 | schematic (multiplier's probe variant) |
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
 | headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
@@ -96,27 +96,44 @@ Noise and memory_noise are stretch rows and gate nothing. memory_noise is an est
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 8832855 on this machine's 8 cores they were 2129 s and 266.1 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges).
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit f6f54e2 on this machine's 8 cores they were 2185 s and 267.2 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges). The model, logic and flow benches added 6.7 run-minutes, and the sign-off spent 194 s on the three planted faults of the filter. The run before it, of commit fa2fb08, failed, because the supply and noise benches stopped on a variable that the drift reader no longer set (see the failure note on the drift figure).
 
-The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in that CI run, 8 runs at a time, one ngspice thread each (total 257 minutes).
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in that CI run, 8 runs at a time, one ngspice thread each (total 254 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders.
 
 | Bench | Runs | Sum of run times | Longest run |
 |---|---|---|---|
-| function | 3 | 49.5 min | 1030 s |
-| ac | 23 | 40.2 min | 120 s |
-| stability | 3 | 38.3 min | 818 s |
-| wake_narrow | 3 | 30.3 min | 637 s |
-| wake_wide | 3 | 20.7 min | 430 s |
-| powerdown | 1 | 20.6 min | 1238 s |
-| wake_noiref | 3 | 16.8 min | 355 s |
-| settle_narrow | 10 | 14.4 min | 94 s |
-| settle_wide | 10 | 13.5 min | 88 s |
-| thd_wide | 3 | 3.8 min | 81 s |
-| noise | 3 | 3.4 min | 95 s |
-| thd_narrow | 3 | 3.0 min | 69 s |
-| headroom | 3 | 2.2 min | 46 s |
-| supply | 1 | 0.5 min | 27 s |
+| function | 3 | 47.3 min | 958 s |
+| ac | 23 | 40.9 min | 123 s |
+| stability | 3 | 36.2 min | 785 s |
+| wake_narrow | 3 | 27.6 min | 579 s |
+| powerdown | 1 | 19.1 min | 1149 s |
+| wake_wide | 3 | 18.9 min | 397 s |
+| wake_noiref | 3 | 16.1 min | 340 s |
+| settle_narrow | 10 | 14.3 min | 94 s |
+| settle_wide | 10 | 13.0 min | 87 s |
+| model | 3 | 5.7 min | 127 s |
+| thd_wide | 3 | 4.1 min | 93 s |
+| noise | 3 | 3.5 min | 93 s |
+| thd_narrow | 3 | 3.3 min | 76 s |
+| headroom | 3 | 2.3 min | 51 s |
+| flow | 1 | 1.0 min | 61 s |
+| supply | 1 | 0.4 min | 26 s |
 | mult_noise | 3 | 0.1 min | 2 s |
+| logic | 1 | 0.0 min | 1 s |
+
+## Running it
+
+On a fresh machine with the tools listed under "Using the project", two commands do all the set-up. `bash .ci/run typ` installs what is missing, builds every netlist and the layout, runs every bench at the typical corner and prints the table of results. `bash .ci/run` installs and builds in the same way and runs the tests, as CI does: the measurement tests, then the sign-off of every configuration.
+
+## Model, logic and flow
+
+`model/matkap_model.sv` is a real-number SystemVerilog model of the whole IP for chip simulations, with the sequencer's RTL inside. Each of its two integrators is w0/s with a zero for the multiplier's loss angle, as the Tow-Thomas state equations read, and the hold mode is one fast pole to the filter's DC point. The `model` bench, a command bench (`scripts/model_bench.tcl`), simulates at each corner the multiplier's `mult_ac` circuit extracted (Ceq and its loss angle in each range), the OTA's open loop (gain and unity-gain frequency), the biquad's rppd resistors, the bias block (time to bias_ok) and the whole filter's .ac in each range and in hold. It computes the model's cutoff, Q, gain and lag per range from the blocks, runs the model in Icarus with a stepped sine around each cutoff, reads the -3 dB points from the tones and compares them with the filter's .ac. `doc/datasheet.md` gives the figures.
+
+The `logic` bench (`scripts/logic_bench.tcl`) runs two Icarus simulations. `benches/logic/logic_tb.sv` is a self-checking testbench around the model and its sequencer, with its own reference of the sequence: en raised and dropped at several phases of the clock and in every state, range changed in every state, bias_ok low at enable, dropping in hold and glitching for one cycle, rst_n in every state, az falling one cycle before hold, and ready never before the counted cycles. `benches/logic/reset_tb.sv` resets the Yosys-mapped netlist with X and random inputs and counts unknown outputs. The `flow` bench (`scripts/flow.tcl`) runs the sequencer through the kit's stock OpenROAD flow with the configuration in `flow/`, then times the routed block at the slow and the fast Liberty corner, one corner at a time, with a 5 % derate, and counts routing, DRC and antenna violations.
+
+Four faults are planted as `[[fault]]` entries, each a patch in `tests/cases/` whose first lines say that it is a deliberate test bug: the range level shifter's outputs swapped (caught by ratio), RQ drawn at the length of R (caught by q_wide), hold falling with az in the sequencer (caught by logic_failures), and a layout fault of the multiplier in `signoff/mult.toml`.
+
+`make record` runs a 5 ms telemetry record through the model, with the block figures of the typical corner: a 200 mV current-sense signal with regulator ripple and a 12 kHz load swing, a load step to 600 mV and back, and a change from the 50 kHz range to the 5 kHz range at 2.5 ms. `make plots` draws the datasheet's plots from their benches' runs (see the datasheet).
 
 ## Layout of the multiplier
 
@@ -158,7 +175,7 @@ With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at s
 
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice, xschem, Magic, Yosys and tclsh, with the IHP SG13G2 PDK in `$PDK_ROOT`. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD and tclsh, with the IHP SG13G2 PDK in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`). Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -166,9 +183,13 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make test` | the known-answer tests of the project's own measurements |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 | `make picture` | draws `doc/mult_layout.png` from the layout |
+| `make plots` | runs the benches behind the datasheet's plots at their corners and draws them into `doc/` (needs ImageMagick) |
+| `make record` | the telemetry record through the model, drawn into `doc/record.png` |
+| `make flow` | the sequencer's OpenROAD flow by hand, into `build/flow` |
 | `make typ` | the main job: runs every bench at the typical corner and prints the table of results; it exits non-zero while a row is missed |
 | `make check` | the tests: runs `make test`, then `signoff run` on every configuration in `signoff/` |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check`, then prints `signoff/pending`, its wall time and its CPU time |
+| `bash .ci/run typ` | installs what is missing, then `make typ` |
 
 ## Layout of the tree
 
@@ -178,12 +199,14 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `xschem/gen/` | Tcl drafting scripts that place every leaf schematic from its device table (`tclsh xschem/gen/CELL.tcl`); rerun one after editing its table |
 | `spice/` | hand-written levels: integrator, biquad, matkap_core, matkap |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model and its telemetry record testbench |
+| `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
 | `layout/` | the Magic script of the multiplier |
 | `crossings/` | the configuration of the crossings |
-| `tests/cases/` | inputs of the measurement tests and the patches of the planted faults |
+| `tests/` | the measurement tests (`tclsh tests/run.tcl`), with their inputs and the patches of the planted faults in `tests/cases/` |
 | `scripts/` | Yosys mapping, Verilog to SPICE, the make targets and the results table |
-| `benches/` | ngspice testbenches, one per bench of `signoff/matkap.toml` |
+| `benches/` | ngspice testbenches, one per bench of `signoff/matkap.toml`, the measurement scripts that they source in `benches/fixtures/`, the model bench's decks and testbench in `benches/model/` and the logic testbenches in `benches/logic/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | the datasheet and its plots, the design review and the design failures |
 
 The multiplier, rswitch and the hand-written SPICE levels are written by hand. The sequencer netlist `build/seq/matkap_seq.spice` is generated by `scripts/verilog_to_spice.tcl` and is never committed.

@@ -7,3 +7,5 @@ Cause: the layout splits the multiplier into 123 transistors, where the schemati
 What was done: thd_wide, thd_narrow, supply, noise and mult_ac take a 200 ns pseudo-transient step instead of 50 ns, which cut an ac run at slow from 128 s to 82 s in a trial; the ac bench itself kept 50 ns, because the range-swap fault did not converge with 200 ns (see the failure note on the pseudo-transient operating point at the fast corner). In the CI run the sign-off started its runs in the order of the rows, not of the benches, so an order of the benches by length, tried once, did not shorten the wall time and was taken back.
 
 Still open: the CI time stays in the pending list as ci_time. The stability bench (about 42 run-minutes of 271) solves its operating point again by a 40 us pseudo-transient before each of its 54 injection runs; a try that let Newton start from the previous solution failed at typ. The function bench (about 50 run-minutes) is bound by its windows, which the filter's time constants set.
+
+The CI run of commit f6f54e2, which adds the model, logic and flow benches and two planted faults, took 2185 s and 267.2 CPU-minutes. Those benches cost 6.7 run-minutes and the faults of the filter 194 s of wall time, so the aim is missed by about as much as before. The pending row lists the attempts above: the pseudo-transient step (kept), the coupling capacitors moved to ground and the merged transistors (rejected), the order of the benches (no gain) and a Newton start in the stability bench (failed).
