@@ -118,7 +118,7 @@ module matkap_model #(
 
   // Step the two integrators
   // Each integrator is w0/s with a zero at 1/lag, which stands for the multiplier's loss angle
-  // less the OTA's phase lead at the cutoff:
+  // less the part that the OTA's finite bandwidth takes off it:
   //   e1   = gain vin - vout - v1 / q
   //   dx1/dt = w0 e1,   v1   = x1 + lag dx1/dt
   //   dx2/dt = w0 v1,   vout = x2 + lag dx2/dt
