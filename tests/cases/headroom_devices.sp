@@ -1,6 +1,6 @@
 * Headroom reader on saved device voltages of known margin
 
-* The vectors of tests/cases/headroom_devices.raw give VDS - VDSsat at least of
+* The vectors that tests/cases/headroom_devices.tcl writes to the raw file given as -D raw=FILE give VDS - VDSsat at least of
 * 0.5 and 0.45 V (xma1, xma2), 0.3 and 0.65 V (xmc, xms) in xi1.xmp, and
 * 0.4 and 0.14 V (xma1, xma2), 0.4 and 0.25 V (xmc, xms) in xi2.xmp.
 vdummy a 0 1
@@ -8,7 +8,7 @@ rdummy a 0 1k
 
 .control
 op
-load tests/cases/headroom_devices.raw
+load $raw
 
 * Visit the worst device sixth of eight (-D order=1), first (order=2) or last of six (order=3)
 set mults = ( xi1.xmp xi2.xmp )

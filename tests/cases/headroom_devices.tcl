@@ -12,8 +12,12 @@ set points {
     {3e-06 -1.0 -0.3 -0.7 -0.2 0.6 0.2 0.9 0.25 -0.8 -0.3 -0.6 -0.2 0.6 0.2 0.5 0.2}
 }
 
-# Write the header, the variables and the values
-set out [file join [file dirname [info script]] headroom_devices.raw]
+# Write the header, the variables and the values to the file named on the command line
+if {$argc != 1} {
+    puts stderr "usage: tclsh headroom_devices.tcl OUT.raw"
+    exit 1
+}
+set out [lindex $argv 0]
 set channel [open $out w]
 puts $channel "Title: Headroom reader test vectors, least VDS - VDSsat 0.14 V at xma2 in xi2.xmp, written by tests/cases/headroom_devices.tcl"
 puts $channel "Date: none\nPlotname: Transient Analysis\nFlags: real"
