@@ -43,13 +43,11 @@ alterparam rngv=0
 reset
 ac lin 1 50e3 50e3
 set wideplot = $curplot
-let loss_wide_deg = 180/pi*atan(real(i(vn))/imag(i(vn)))
 
 alterparam rngv=1
 reset
 ac lin 1 5e3 5e3
 set narrowplot = $curplot
-let loss_narrow_deg = 180/pi*atan(real(i(vn))/imag(i(vn)))
 
 * Print the figures
 source benches/fixtures/ceq.ctl
@@ -59,9 +57,6 @@ echo "ceq_narrow_pf = $&ceq_narrow_pf"
 echo "factor_wide = $&factor_wide"
 echo "factor_narrow = $&factor_narrow"
 echo "ceq_ratio = $&ceq_ratio"
-
-* Loss angle of each Ceq, which lowers the filter's Q
-let loss_wide_deg = ac1.loss_wide_deg
 echo "loss_wide_deg = $&loss_wide_deg"
 echo "loss_narrow_deg = $&loss_narrow_deg"
 .endc

@@ -1,7 +1,8 @@
 * Capacitance reader on known capacitor pairs
 
 * 12 pF from p to n in the wide range and 120 pF in the narrow one, each with 1 MOhm across it
-* whose in-phase current must not count, and 4 pF at the reference
+* whose in-phase current must not count in Ceq and gives a loss angle of 14.86 degrees in both,
+* and 4 pF at the reference
 .param rngv=0 sign=1
 vp p 0 dc 1.0 ac 1
 vn n 0 dc 1.0
@@ -30,5 +31,7 @@ echo "result ceq_narrow_pf = $&ceq_narrow_pf"
 echo "result factor_wide = $&factor_wide"
 echo "result factor_narrow = $&factor_narrow"
 echo "result ceq_ratio = $&ceq_ratio"
+echo "result loss_wide_deg = $&loss_wide_deg"
+echo "result loss_narrow_deg = $&loss_narrow_deg"
 .endc
 .end
