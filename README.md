@@ -96,7 +96,7 @@ Noise and memory_noise are stretch rows and gate nothing. memory_noise is an est
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit f6f54e2 on this machine's 8 cores they were 2185 s and 267.2 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges). The model, logic and flow benches added 6.7 run-minutes, and the sign-off spent 194 s on the three planted faults of the filter. The run before it, of commit fa2fb08, failed, because the supply and noise benches stopped on a variable that the drift reader no longer set (see the failure note on the drift figure).
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit f6f54e2 on this machine's 8 cores they were 2185 s and 267.2 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. At this rate a machine with 2 cores would need about 134 minutes, over the 120 minutes that CI allows. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges). The model, logic and flow benches added 6.7 run-minutes, and the sign-off spent 194 s on the three planted faults of the filter. The run before it, of commit fa2fb08, failed, because the supply and noise benches stopped on a variable that the drift reader no longer set (see the failure note on the drift figure).
 
 The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in that CI run, 8 runs at a time, one ngspice thread each (total 254 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders.
 
