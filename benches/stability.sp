@@ -5,6 +5,7 @@
 .include $ROOT/benches/fixtures/core.sp
 .include $ROOT/build/probe/ota_probe.spice
 .include $ROOT/build/probe/mult_probe.spice
+.include $ROOT/build/probe/stability_nodeset.sp
 
 * The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica.
 * In the hold pass az stays high with hold, as the sequencer sets them, so each memory is diode-connected to its return node.
@@ -15,6 +16,7 @@ vin insrc 0 1.0
 .control
 set num_threads=1
 set worstdrift = 0
+source build/probe/stability_nodeset.ctl
 
 * Collect the margins of each group of loops
 set otadm = ( )
@@ -54,10 +56,23 @@ foreach pass 1 2 3
   else
     alterparam holdv=0
   end
-  reset
-  optran 0 0 0 50n 40u 0
 
-  * Check that the pseudo-transient has settled
+  * Clear the nodesets of the mode before, so that the pseudo-transient starts from zero as before
+  let index = 1
+  foreach node $opnodes
+    alterparam opns$&index = 0
+    let index = index + 1
+  end
+  reset
+
+  * Solve the operating point once by a pseudo-transient, then share it with every injection run.
+  * An .ac leaves its own solution where Newton would start, and Newton from there, or from the
+  * operating point itself, meets a singular matrix, so the runs start Newton from nodesets on every node.
+  optran 0 0 0 50n 40u 0
+  op
+  source benches/fixtures/nodeset.ctl
+
+  * Check that the shared operating point holds
   source benches/fixtures/drift.ctl
 
   foreach stage 1 2
