@@ -66,8 +66,8 @@ foreach pass 1 2 3
   reset
 
   * Solve the operating point once by a pseudo-transient, then share it with every injection run.
-  * An .ac leaves its own solution where Newton would start, and Newton from there, or from the
-  * operating point itself, meets a singular matrix, so the runs start Newton from nodesets on every node.
+  * Each analysis starts from a cleared solution, and Newton meets a singular matrix there unless
+  * every net has a nodeset, so the runs start Newton from nodesets on every net.
   optran 0 0 0 50n 40u 0
   op
   source benches/fixtures/nodeset.ctl
