@@ -32,7 +32,7 @@ OTA_CUTS  := dmp:inp:XMP1.g dmn:inn:XMP2.g cm:cms:XMP10.g
 # The multiplier's follower amplifier at its A input, each copy follower at its shunt gate, and the summing-node loop at both gates that sense a summing node.
 MULT_CUTS := follower:a:XMA2.g copys:ys:XMF5.g copyw:yw:XMW5.g copyn:yn:XMN5.g sum:ns:XMA4.g ref:ref:XMA3.g
 PROBES    := build/probe/ota_probe.spice build/probe/mult_probe.spice build/probe/integrator.spice \
-             build/probe/stability_nodeset.sp
+             build/probe/stability_nodeset.sp build/probe/stability_nodeset.ctl
 # Netlists of the stability bench's circuit, matkap_core at the top
 STABILITY := spice/matkap_core.spice spice/biquad.spice build/probe/integrator.spice build/probe/ota_probe.spice \
              build/probe/mult_probe.spice build/xschem/lshift.spice build/xschem/bias.spice build/xschem/tgate.spice
@@ -51,9 +51,9 @@ build/probe/integrator.spice: spice/integrator.spice scripts/probe.tcl
 	tclsh scripts/probe.tcl level $< $@ ota=ota_probe mult=mult_probe
 
 # List every net of the stability bench's circuit for its shared operating point
-build/probe/stability_nodeset.ctl: build/probe/stability_nodeset.sp
-build/probe/stability_nodeset.sp: $(STABILITY) scripts/nodeset.tcl
-	tclsh scripts/nodeset.tcl $@ build/probe/stability_nodeset.ctl xdut matkap_core "inp inn outp outn iref bias_ok" $(STABILITY)
+build/probe/stability_nodeset.sp build/probe/stability_nodeset.ctl &: $(STABILITY) scripts/nodeset.tcl Makefile
+	tclsh scripts/nodeset.tcl build/probe/stability_nodeset.sp build/probe/stability_nodeset.ctl xdut matkap_core \
+	    "inp inn outp outn iref bias_ok" $(STABILITY)
 
 # Map the sequencer to std cells
 seq: build/seq/matkap_seq.spice
