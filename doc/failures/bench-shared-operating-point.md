@@ -1,8 +1,8 @@
 # Operating point shared by the injection runs
 
-The stability bench solved its operating point again by a 40 us pseudo-transient before each of its 54 injection runs, although every run of a mode has the same point. Two ways of sharing it failed before nodesets on every net served.
+The stability bench solved its operating point again by a 40 us pseudo-transient before each of its 54 injection runs, although every run of a mode has the same point. Newton from the point before and nodesets on some of the nets failed before nodesets on every net served.
 
-Newton started after a pseudo-transient `op` (`optran 1 0 0 0 40u 0`, so that Newton alone acts) returned nan on every node, iref first, in the wide range at typical, both with the extracted multipliers of the ac bench and with the probe variants of the stability bench. With nodesets on the 24 nodes of the drift check only, Newton stopped at once with "singular matrix: check nodes xdut.xbq.xi1.xmn.r1w_3 and xdut.xbq.xi1.xmn.r1w_6". Nodesets on the 97 nets that lie at most four levels down (the hand-written levels, the bias block and the level shifters) failed the same way at xdut.xbq.xi1.xmp.r1w_15. Nodesets on every net but the thermal nodes of the resistors converged.
+Newton started after a pseudo-transient `op` (`optran 1 0 0 0 40u 0`, so that Newton alone acts) returned nan on every node in the wide range at typical, both with the extracted multipliers of the ac bench and with the probe variants of the stability bench. With nodesets on the 24 nodes of the drift check only, Newton stopped at once with "singular matrix: check nodes xdut.xbq.xi1.xmn.r1w_3 and xdut.xbq.xi1.xmn.r1w_6". Nodesets on the 97 nets that lie at most four levels down (the hand-written levels, the bias block and the level shifters) failed the same way at xdut.xbq.xi1.xmp.r1w_15. Nodesets on every net but the thermal nodes of the resistors converged.
 
 In the ac bench, the sweep's operating point was taken by a 2.5 us pseudo-transient after the drift check's 10 us run, in the hope that it would start from that run's last point. The narrow range then gave a cutoff of 82.6 kHz and a Q of 0.774 (typical), the same failure as an unsettled multiplier.
 
