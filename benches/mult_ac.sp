@@ -22,8 +22,10 @@ vaz az 0 {vdd}
 vazb azb 0 0
 vrng rng 0 {vdd*rngv}
 vrngb rngb 0 {vdd*(1-rngv)}
+vpd pd 0 0
+vpdn pdn 0 {vdd}
 
-xdut vdd vss p n ns ref ib rng rngb hold holdb az azb mult
+xdut vdd vss p n ns ref ib rng rngb hold holdb az azb pd pdn mult
 
 * Take the reference C from four MIM units of the multiplier's size, at the same bias
 vcref cref 0 dc 1.0 ac 1

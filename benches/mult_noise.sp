@@ -17,7 +17,9 @@ vhold hold 0 {vdd}
 vholdb holdb 0 0
 vaz az 0 {vdd}
 vazb azb 0 0
-xm vdd vss p n ns ref ib rng rngb hold holdb az azb mult_probe
+vpd pd 0 0
+vpdn pdn 0 {vdd}
+xm vdd vss p n ns ref ib rng rngb hold holdb az azb pd pdn mult_probe
 
 .control
 set num_threads=1

@@ -3,7 +3,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 1.0
 iib vdd ib 10u
-xota vdd vss inp inn outp outn vcm ib ota
+vpd pd 0 0
+vpdn pdn 0 {vdd}
+xota vdd vss inp inn outp outn vcm ib pd pdn ota
 
 * Close the loop at DC only, through 1 GOhm, and drive the inputs through 1 F
 rfp outp inn 1g

@@ -22,15 +22,12 @@ vin insrc 0 1.0
 .control
 set num_threads=1
 
-* Wake, lower en, and run on until the shutdown tail has fallen
-* The vdd current after en falls decays as 1/t, as bias nodes discharge through diode-connected
-* devices in subthreshold. pd_ua is read 9.5 us to 11.5 us after en falls, from where it only
-* falls further, and the tail 1.5 us to 3.5 us after it. Each window holds 20 whole clock cycles.
-tran 0.1u 16u 0 0.5u uic
+* Wake, lower en, and read 2 us to 4 us after en falls, 20 whole clock cycles
+tran 0.1u 8.5u 0 0.5u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]
-if tlast < 15.99u
+if tlast < 8.49u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
@@ -39,23 +36,21 @@ set onplot = $curplot
 * Repeat with vddl absent
 alterparam vddlon=0
 reset
-tran 0.1u 8u 0 0.5u uic
+tran 0.1u 8.5u 0 0.5u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]
-if tlast < 7.99u
+if tlast < 8.49u
   echo "transient stopped early at $&tlast s"
   quit 1
 end
 set offplot = $curplot
 
-* Read both runs over windows of 20 clock cycles
+* Read both runs over the same window
 set tclk = 100n
 set twindow = 2u
-set tsteady = 14u
-set ttail = 6u
+set tstart = 6.5u
 source benches/fixtures/powerdown.ctl
-echo "pd_tail_ua = $tailua"
 echo "pd_vddl_part_ua = $pdlow"
 echo "pd_vdd_part_ua = $pdhigh"
 echo "pd_vddl_ua = $pdvddl"

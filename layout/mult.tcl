@@ -278,6 +278,7 @@ puts "mult: placing the transistors"
 # The copy followers (MF1, MW1, MN1) and their sinks (MF2, MW2, MN2) are split in halves and placed
 # N W F F W N about one centre. Each follower has a well of its own, because its body is its source.
 # The memory device MM sits with the return path, beside MC, MS and the switches at r and k.
+# The power-down pulls sit at the right ends of the n bias row and the p bias row, clear of the matched groups.
 set rows {
     r {
         {RB8 1 14 1 b8s vss}
@@ -389,6 +390,16 @@ set rows {
         {GS1_MN 1.5 0.45 1 s holdb gs}
         {GS2_MN 1.5 0.45 1 a hold gs}
         {tap}
+        {PD_IB 0.5 0.5 1 ib pd vss}
+        {PD_VBN2 0.5 0.5 1 vbn2 pd vss}
+        {PD_VBCA 0.5 0.5 1 vbca pd vss}
+        {PD_VBND 0.5 0.5 1 vbnd pd vss}
+        {tap}
+        {PD_VBCF 0.5 0.5 1 vbcf pd vss}
+        {PD_VBCM 0.5 0.5 1 vbcm pd vss}
+        {PD_VMN 0.5 0.5 1 vmn pd vss}
+        {PD_DREF 0.5 0.5 1 dref pd vss}
+        {tap}
     }
     p {
         {well t1}
@@ -432,6 +443,11 @@ set rows {
         {MD4 1 0.5 1 dref holdb dw}
         {MD7 2 4 1 dp dp vdd}
         {tap}
+        {PU_VBP 0.5 0.5 1 vbp pdn vdd}
+        {PU_VPC 0.5 0.5 1 vpc pdn vdd}
+        {PU_VBPD 0.5 0.5 1 vbpd pdn vdd}
+        {PU_DP 0.5 0.5 1 dp pdn vdd}
+        {tap}
     }
 }
 
@@ -446,7 +462,7 @@ set spine_x 158.0
 foreach net {
     ib gs vbp gp vbpd hm vbn2 fp vbca fm vbnd zs vbcf zw vbcm zn vpc t1 vmn t2 dref r dp rd
     dw k rng q rngb wns hold wps holdb nns az nps azb ref b8s ns
-    b10s b11s b14s b18s b15s b16s f2s w2s n2s f4s w4s n4s f5s w5s n5s r1s msd mmd
+    b10s b11s b14s b18s b15s b16s f2s w2s n2s f4s w4s n4s f5s w5s n5s r1s msd mmd pd pdn
 } {
     dict set spines $net $spine_x
     set spine_x [expr {$spine_x + 1.0}]
@@ -501,7 +517,7 @@ foreach {kind entries} $rows {
 }
 
 # List the bias, supply and control nets, which may run beside anything
-set quiet {vdd vss ib vbp vbpd vbn2 vbca vbnd vbcf vbcm vpc vmn dref dp dw hold holdb az azb rng rngb
+set quiet {vdd vss ib vbp vbpd vbn2 vbca vbnd vbcf vbcm vpc vmn dref dp dw hold holdb az azb rng rngb pd pdn
     b8s b10s b11s b14s b18s b15s b16s f2s w2s n2s f4s w4s n4s f5s w5s n5s r1s msd mmd}
 
 # Alternate signal and quiet nets within a group of tracks
@@ -797,7 +813,7 @@ puts "mult: labelling"
 
 # Label the ports on their spines, vss on the ring
 pin vss metal1 0.5 50.0
-foreach net {vdd p n ns ref ib rng rngb hold holdb az azb} {
+foreach net {vdd p n ns ref ib rng rngb hold holdb az azb pd pdn} {
     set x [dict get $spines $net]
     pin $net metal3 $x [tcl::mathfunc::max {*}[dict get $spine_ends $net]]
 }

@@ -14,6 +14,8 @@ C {opin.sym} -300 -410 0 0 {name=p5 lab=outp}
 C {opin.sym} -300 -380 0 0 {name=p6 lab=outn}
 C {ipin.sym} -300 -350 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -300 -320 0 0 {name=p8 lab=ib}
+C {ipin.sym} -300 -290 0 0 {name=p9 lab=pd}
+C {ipin.sym} -300 -260 0 0 {name=p10 lab=pdn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -30 20 -50 {lab=ib}
 C {lab_pin.sym} 20 -50 1 0 {name=l1 sig_type=std_logic lab=ib}
@@ -232,76 +234,116 @@ C {lab_pin.sym} 3320 50 3 0 {name=l83 sig_type=std_logic lab=vss}
 N 3320 0 3340 0 {lab=vss}
 C {lab_pin.sym} 3340 0 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {diode: balances MN12} 3345 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MPDIB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 220 20 200 {lab=ib}
+C {lab_pin.sym} 20 200 1 0 {name=l85 sig_type=std_logic lab=ib}
+N -20 250 -40 250 {lab=pd}
+C {lab_pin.sym} -40 250 0 0 {name=l86 sig_type=std_logic lab=pd}
+N 20 280 20 300 {lab=vss}
+C {lab_pin.sym} 20 300 3 0 {name=l87 sig_type=std_logic lab=vss}
+N 20 250 40 250 {lab=vss}
+C {lab_pin.sym} 40 250 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {pulls ib to vss in power-down} 45 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -420 0 0 {name=MPUPB l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 170 -450 170 -470 {lab=vdd}
+C {lab_pin.sym} 170 -470 1 0 {name=l89 sig_type=std_logic lab=vdd}
+N 130 -420 110 -420 {lab=pdn}
+C {lab_pin.sym} 110 -420 0 0 {name=l90 sig_type=std_logic lab=pdn}
+N 170 -390 170 -370 {lab=pb}
+C {lab_pin.sym} 170 -370 3 0 {name=l91 sig_type=std_logic lab=pb}
+N 170 -420 190 -420 {lab=vdd}
+C {lab_pin.sym} 190 -420 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {pulls pb to vdd} 195 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 250 0 0 {name=MPDCM l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3020 220 3020 200 {lab=cmfb}
+C {lab_pin.sym} 3020 200 1 0 {name=l93 sig_type=std_logic lab=cmfb}
+N 2980 250 2960 250 {lab=pd}
+C {lab_pin.sym} 2960 250 0 0 {name=l94 sig_type=std_logic lab=pd}
+N 3020 280 3020 300 {lab=vss}
+C {lab_pin.sym} 3020 300 3 0 {name=l95 sig_type=std_logic lab=vss}
+N 3020 250 3040 250 {lab=vss}
+C {lab_pin.sym} 3040 250 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {pulls cmfb to vss} 3045 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 250 0 0 {name=MPDCR l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3320 220 3320 200 {lab=cmr}
+C {lab_pin.sym} 3320 200 1 0 {name=l97 sig_type=std_logic lab=cmr}
+N 3280 250 3260 250 {lab=pd}
+C {lab_pin.sym} 3260 250 0 0 {name=l98 sig_type=std_logic lab=pd}
+N 3320 280 3320 300 {lab=vss}
+C {lab_pin.sym} 3320 300 3 0 {name=l99 sig_type=std_logic lab=vss}
+N 3320 250 3340 250 {lab=vss}
+C {lab_pin.sym} 3340 250 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {pulls cmr to vss} 3345 295 0 0 0.2 0.2 {}
 C {capa.sym} 450 170 0 0 {name=Cw1 m=1 value=10f lvs_ignore=open}
 N 450 140 450 120 {lab=pb}
-C {lab_pin.sym} 450 120 1 0 {name=l85 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 450 120 1 0 {name=l101 sig_type=std_logic lab=pb}
 N 450 200 450 220 {lab=vss}
-C {lab_pin.sym} 450 220 3 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 220 3 0 {name=l102 sig_type=std_logic lab=vss}
 T {wire load} 495 215 0 0 0.2 0.2 {}
 C {capa.sym} 1050 170 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
 N 1050 140 1050 120 {lab=tail}
-C {lab_pin.sym} 1050 120 1 0 {name=l87 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1050 120 1 0 {name=l103 sig_type=std_logic lab=tail}
 N 1050 200 1050 220 {lab=vss}
-C {lab_pin.sym} 1050 220 3 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 220 3 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load} 1095 215 0 0 0.2 0.2 {}
 C {capa.sym} 550 170 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
 N 550 140 550 120 {lab=x1}
-C {lab_pin.sym} 550 120 1 0 {name=l89 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 550 120 1 0 {name=l105 sig_type=std_logic lab=x1}
 N 550 200 550 220 {lab=vss}
-C {lab_pin.sym} 550 220 3 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 550 220 3 0 {name=l106 sig_type=std_logic lab=vss}
 T {wire load} 595 215 0 0 0.2 0.2 {}
 C {capa.sym} 1150 170 0 0 {name=Cw4 m=1 value=5f lvs_ignore=open}
 N 1150 140 1150 120 {lab=x2}
-C {lab_pin.sym} 1150 120 1 0 {name=l91 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1150 120 1 0 {name=l107 sig_type=std_logic lab=x2}
 N 1150 200 1150 220 {lab=vss}
-C {lab_pin.sym} 1150 220 3 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1150 220 3 0 {name=l108 sig_type=std_logic lab=vss}
 T {wire load} 1195 215 0 0 0.2 0.2 {}
 C {capa.sym} 1350 170 0 0 {name=Cw5 m=1 value=2f lvs_ignore=open}
 N 1350 140 1350 120 {lab=z1}
-C {lab_pin.sym} 1350 120 1 0 {name=l93 sig_type=std_logic lab=z1}
+C {lab_pin.sym} 1350 120 1 0 {name=l109 sig_type=std_logic lab=z1}
 N 1350 200 1350 220 {lab=vss}
-C {lab_pin.sym} 1350 220 3 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1350 220 3 0 {name=l110 sig_type=std_logic lab=vss}
 T {wire load} 1395 215 0 0 0.2 0.2 {}
 C {capa.sym} 1850 170 0 0 {name=Cw6 m=1 value=2f lvs_ignore=open}
 N 1850 140 1850 120 {lab=z2}
-C {lab_pin.sym} 1850 120 1 0 {name=l95 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 1850 120 1 0 {name=l111 sig_type=std_logic lab=z2}
 N 1850 200 1850 220 {lab=vss}
-C {lab_pin.sym} 1850 220 3 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1850 220 3 0 {name=l112 sig_type=std_logic lab=vss}
 T {wire load} 1895 215 0 0 0.2 0.2 {}
 C {capa.sym} 1650 170 0 0 {name=Cw7 m=1 value=10f lvs_ignore=open}
 N 1650 140 1650 120 {lab=outp}
-C {lab_pin.sym} 1650 120 1 0 {name=l97 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1650 120 1 0 {name=l113 sig_type=std_logic lab=outp}
 N 1650 200 1650 220 {lab=vss}
-C {lab_pin.sym} 1650 220 3 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 220 3 0 {name=l114 sig_type=std_logic lab=vss}
 T {wire load} 1695 215 0 0 0.2 0.2 {}
 C {capa.sym} 2150 170 0 0 {name=Cw8 m=1 value=10f lvs_ignore=open}
 N 2150 140 2150 120 {lab=outn}
-C {lab_pin.sym} 2150 120 1 0 {name=l99 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2150 120 1 0 {name=l115 sig_type=std_logic lab=outn}
 N 2150 200 2150 220 {lab=vss}
-C {lab_pin.sym} 2150 220 3 0 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2150 220 3 0 {name=l116 sig_type=std_logic lab=vss}
 T {wire load} 2195 215 0 0 0.2 0.2 {}
 C {capa.sym} 2850 170 0 0 {name=Cw9 m=1 value=5f lvs_ignore=open}
 N 2850 140 2850 120 {lab=cms}
-C {lab_pin.sym} 2850 120 1 0 {name=l101 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 2850 120 1 0 {name=l117 sig_type=std_logic lab=cms}
 N 2850 200 2850 220 {lab=vss}
-C {lab_pin.sym} 2850 220 3 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2850 220 3 0 {name=l118 sig_type=std_logic lab=vss}
 T {wire load} 2895 215 0 0 0.2 0.2 {}
 C {capa.sym} 3450 170 0 0 {name=Cw10 m=1 value=3f lvs_ignore=open}
 N 3450 140 3450 120 {lab=tcm}
-C {lab_pin.sym} 3450 120 1 0 {name=l103 sig_type=std_logic lab=tcm}
+C {lab_pin.sym} 3450 120 1 0 {name=l119 sig_type=std_logic lab=tcm}
 N 3450 200 3450 220 {lab=vss}
-C {lab_pin.sym} 3450 220 3 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3450 220 3 0 {name=l120 sig_type=std_logic lab=vss}
 T {wire load} 3495 215 0 0 0.2 0.2 {}
 C {capa.sym} 3550 170 0 0 {name=Cw11 m=1 value=5f lvs_ignore=open}
 N 3550 140 3550 120 {lab=cmfb}
-C {lab_pin.sym} 3550 120 1 0 {name=l105 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 3550 120 1 0 {name=l121 sig_type=std_logic lab=cmfb}
 N 3550 200 3550 220 {lab=vss}
-C {lab_pin.sym} 3550 220 3 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3550 220 3 0 {name=l122 sig_type=std_logic lab=vss}
 T {wire load} 3595 215 0 0 0.2 0.2 {}
 C {capa.sym} 3650 170 0 0 {name=Cw12 m=1 value=2f lvs_ignore=open}
 N 3650 140 3650 120 {lab=cmr}
-C {lab_pin.sym} 3650 120 1 0 {name=l107 sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 3650 120 1 0 {name=l123 sig_type=std_logic lab=cmr}
 N 3650 200 3650 220 {lab=vss}
-C {lab_pin.sym} 3650 220 3 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3650 220 3 0 {name=l124 sig_type=std_logic lab=vss}
 T {wire load} 3695 215 0 0 0.2 0.2 {}
 T {Two-stage fully differential OTA, resistive CMFB steering the stage-1 loads} -400 -700 0 0 0.3 0.3 {}

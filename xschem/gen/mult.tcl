@@ -162,6 +162,24 @@ pmos MZP 1.5u 0.45u 1 g az g
 tgate XKR k r hold holdb "memory diode-connected in hold"
 tgate XKV k vmn holdb hold "preset at the replica out of hold"
 
+# Pull every bias node to its rail in power-down
+# g gets no pull, because its leakage budget at 100 C is tens of femtoamperes, and the
+# signal path gets none either.
+group 3400 0 "Power-down pulls to vss"
+nmos MPDIB 0.5u 0.5u 1 ib pd vss "pulls ib to vss, small for leakage and load"
+nmos MPDVBN2 0.5u 0.5u 1 vbn2 pd vss "pulls vbn2"
+nmos MPDVBCA 0.5u 0.5u 1 vbca pd vss "pulls vbca"
+nmos MPDVBND 0.5u 0.5u 1 vbnd pd vss "pulls vbnd"
+nmos MPDVBCF 0.5u 0.5u 1 vbcf pd vss "pulls vbcf"
+nmos MPDVBCM 0.5u 0.5u 1 vbcm pd vss "pulls vbcm"
+nmos MPDVMN 0.5u 0.5u 1 vmn pd vss "pulls vmn"
+nmos MPDDREF 0.5u 0.5u 1 dref pd vss "pulls dref"
+group 3600 0 "Power-down pulls to vdd"
+pmos MPUVBP 0.5u 0.5u 1 vbp pdn vdd {} "pulls vbp to vdd"
+pmos MPUVPC 0.5u 0.5u 1 vpc pdn vdd {} "pulls vpc"
+pmos MPUVBPD 0.5u 0.5u 1 vbpd pdn vdd {} "pulls vbpd"
+pmos MPUDP 0.5u 0.5u 1 dp pdn vdd {} "pulls dp"
+
 # Resistor array
 group 2400 0 "R2, 19 units"
 set previous s
@@ -209,7 +227,7 @@ wire CW8 g 5f
 
 set ports {
     {vdd iopin} {vss iopin} {p ipin} {n iopin} {ns ipin} {ref ipin} {ib ipin}
-    {rng ipin} {rngb ipin} {hold ipin} {holdb ipin} {az ipin} {azb ipin}
+    {rng ipin} {rngb ipin} {hold ipin} {holdb ipin} {az ipin} {azb ipin} {pd ipin} {pdn ipin}
 }
 lappend notes [list "Ceq = Cf + C R2/R1 = 5 pF (1 + R2/R1): 10 pF with R1 = R2 (wide), 100 pF with R1 = R2/19 (narrow)" -400 -420]
 set output [file join [file dirname [info script]] .. mult.sch]

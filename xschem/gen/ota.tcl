@@ -37,6 +37,10 @@ set devices [list \
     [list hvp MP11 3300 $middle {w 10u l 1u ng 2} {S tcm G vcm D cmr B tcm} {error pair: matched to MP10}] \
     {hvn MN12 3000 0 {w 2.5u l 3u ng 1} {D cmfb G cmfb S vss B vss} {diode: drives MN3/MN4 at 1:4}} \
     {hvn MN13 3300 0 {w 2.5u l 3u ng 1} {D cmr G cmr S vss B vss} {diode: balances MN12}} \
+    {hvn MPDIB 0 250 {w 0.5u l 0.5u} {D ib G pd S vss B vss} {pulls ib to vss in power-down}} \
+    [list hvp MPUPB 150 $top {w 0.5u l 0.5u} {S vdd G pdn D pb B vdd} {pulls pb to vdd}] \
+    {hvn MPDCM 3000 250 {w 0.5u l 0.5u} {D cmfb G pd S vss B vss} {pulls cmfb to vss}} \
+    {hvn MPDCR 3300 250 {w 0.5u l 0.5u} {D cmr G pd S vss B vss} {pulls cmr to vss}} \
 ]
 
 # Estimated wire loads, about 0.1 fF/um of routing
@@ -47,6 +51,6 @@ foreach {x net value} {450 pb 10f 1050 tail 5f 550 x1 5f 1150 x2 5f 1350 z1 2f 1
     lappend devices [list capa Cw$index $x 170 [list value $value] [list p $net m vss]]
 }
 
-set ports {{vdd iopin} {vss iopin} {inp ipin} {inn ipin} {outp opin} {outn opin} {vcm ipin} {ib ipin}}
+set ports {{vdd iopin} {vss iopin} {inp ipin} {inn ipin} {outp opin} {outn opin} {vcm ipin} {ib ipin} {pd ipin} {pdn ipin}}
 set notes {{{Two-stage fully differential OTA, resistive CMFB steering the stage-1 loads} -400 -700}}
 schgen::write [file join [file dirname [info script]] .. ota.sch] "Fully differential OTA" $ports $devices $notes ota.tcl
