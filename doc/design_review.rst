@@ -210,8 +210,9 @@ table.
    * - F4
      - Powered-down current read 3.55 uA at fast.
      - serious
-     - Clock gate enabled from en, one counter; the bench reads after the
-       shutdown tail and prints the tail.
+     - Clock gate enabled from en, one counter; the bench read after the
+       shutdown tail. The tail was later removed at its cause (G3), and the
+       bench reads 2 us to 4 us after en falls.
      - powerdown_current at fast.
    * - F5
      - MA8 and its fold sink shared the trough of s, headroom -0.09 V at

@@ -75,7 +75,7 @@ Change range at any time. In power-down the new range is taken at the next wake.
 
 ### Power-down
 
-Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, the level shifters cut every bias to its rail and the outputs are no longer driven. The supply current falls to its power-down level within about 20 us, as the shutdown of the bias network decays (the shutdown tail below).
+Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, and the level shifters cut the reference and pull every bias node of the bias block, the OTAs and the multipliers to its rail. The outputs are then no longer driven. The supply current is at its power-down level 2 us after en falls, where it is measured.
 
 ## Performance
 
