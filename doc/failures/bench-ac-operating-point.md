@@ -9,4 +9,8 @@ The ac bench solves each range's operating point twice by the 40 us pseudo-trans
 
 Cause: ngspice starts every analysis from a cleared solution (see the failure note on the operating point shared by the injection runs), so only nodesets carry a point from one analysis to the next, and Newton from nodesets needs them on every net. The ac bench simulates the extracted multipliers, whose nets (about 240 at the devices, 162 of them named by the extraction only, net_101_5_96_24 and the like) are known only once the sign-off has extracted the layout, after the deck has been read.
 
-Fix: none yet. The bench keeps its two pseudo-transients per range. Sharing one of them, as the stability bench does, would save about 46 % of each run (2 of 4 solves), if the net list of the extracted multiplier were available when the deck is read, for example in a command bench that builds its deck from `$SIGNOFF_NETLIST`.
+The extracted multiplier's nets turned out to be known before the run after all. `signoff extract` writes the same subcircuit, net for net, as the one that the sign-off puts into an ac run, so a make rule listed every net of matkap_core with it (981 nets) for a trial. With nodesets on all of them, the wide range's sweep and drift check were started by Newton from the point of one pseudo-transient. The figures at typical agreed with those of the pseudo-transients (cutoff_wide_hz 50213.4 against 50213.3, ratio 0.0995844 against 0.0995846, Q and op_drift_mv equal to the digits printed), but the run took longer, not shorter. In two runs side by side at typical the wide range took 118 s against 54 s: 20 s for the pseudo-transient, 7 s to load the nodesets, 53 s for the sweep and 36 s for the drift check. The narrow range could not share its point at all (see the failure note on Newton from the narrow range's shared point).
+
+Cause: the sparse solver chooses its pivot order in the first Newton iterations, while the nodesets still hold every node, and keeps it once they are released. After the Newton operating point the matrix held 174508 fill-in non-zeroes, against 11828 after the pseudo-transient, which explains why the sweep took about 41 s after it against 4 s after a pseudo-transient, and the drift check's 10 us transient 29 s against 9 s. The Newton solve itself took 6.6 s (19 iterations). The KLU solver, whose order does not depend on the values, was tried for the wide range's sweep, and its Newton did not converge in 100 iterations.
+
+Fix: none kept. The bench keeps its two pseudo-transients per range, and the trial's make rule was dropped with it.
