@@ -15,9 +15,11 @@
 .param ten=0.3u tseq={38*tclk}
 
 * Windows start 6 decay times after ready, where the transient is below 0.25 % of its start.
-* The wide window holds one period of fwide/10, and the range changes at its end.
-* The narrow window holds half a period of fnarrow/10.
-.param twide={ten + tseq + 6*tauwide} lwide={10/fwide}
+* The wide window holds a fifth of a period of fwide/10, over which the offset and both tones are
+* fitted together, and the range changes at its end. The 10 f0 tone keeps the step near 130 ns there,
+* so a whole period of fwide/10 cost 160 us more of such steps.
+* The narrow window holds half a period of fnarrow/10. A shorter one moved the offset by 0.4 mV or more.
+.param twide={ten + tseq + 6*tauwide} lwide={2/fwide}
 .param trc={twide + lwide}
 .param tnarrow={trc + tseq + 6*taunarrow} lnarrow={5/fnarrow}
 .param tstop={tnarrow + lnarrow}
@@ -45,7 +47,11 @@ bin insrc 0 v = 2.0 - v(ipsrc)
 
 .control
 set num_threads=1
-tran 0.1u $&tstop 0 0.5u uic
+* Limit the step to 1 us, which the narrow stretches take. The clock bursts and the wide range set
+* far shorter steps of their own. Against 0.5 us steps and a wide window of a whole period, the
+* figures at typical moved by at most 0.02 dB (pass), 0.15 dB (stop) and 0.1 mV (range change).
+save outp outn ready
+tran 0.1u $&tstop 0 1u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]

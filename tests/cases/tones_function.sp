@@ -1,12 +1,14 @@
 * Tone reader of the function bench on tones of known gain
 
-* Gains in dB of each tone against 0.125 V, offset and step of the narrow range, second rise of ready
-.param widepass=0 widestop=-40 narrowpass=0 narrowstop=-40 offset=3m step=5m tsecond=244u
+* Gains in dB of each tone against 0.125 V, offset of the wide range, offset and step of the narrow range,
+* second rise of ready
+.param widepass=0 widestop=-40 narrowpass=0 narrowstop=-40 wideoffset=-7m offset=3m step=5m tsecond=244u
 .param trc=240u fwide=50k fnarrow=5k
 
 * Wide tones until the range changes at trc, narrow tones after it
 vwidelow tw a sin(0 {0.125*10^(widepass/20)} {fwide/10} 0 0 20)
-vwidehigh a 0 sin(0 {0.125*10^(widestop/20)} {10*fwide} 0 0 -50)
+vwidehigh a e sin(0 {0.125*10^(widestop/20)} {10*fwide} 0 0 -50)
+vwideoffset e 0 {wideoffset}
 vnarrowlow tn b sin(0 {0.125*10^(narrowpass/20)} {fnarrow/10} 0 0 35)
 vnarrowhigh b c sin(0 {0.125*10^(narrowstop/20)} {10*fnarrow} 0 0 80)
 voffset c d {offset}
@@ -28,7 +30,7 @@ vready ready 0 pwl(0 0 5u 0 {5u+1n} 1.2 {trc+0.5u} 1.2 {trc+0.5u+1n} 0 {tsecond}
 .control
 set num_threads=1
 
-* Set the gains and run for -D stop=T, with the windows of the run
+* Set the gains and run for -D stop=T, with the windows of the run and a wide window of -D widewindow=T
 alterparam widepass=$widepass
 alterparam widestop=$widestop
 alterparam narrowpass=$narrowpass
@@ -40,7 +42,7 @@ let fwide = 50k
 let fnarrow = 5k
 let trc = 240u
 let twide = 40u
-let lwide = 200u
+let lwide = $widewindow
 let tnarrow = 500u
 let lnarrow = 1m
 let tone = 0.125
