@@ -6,6 +6,8 @@ Cause: as in the failure note on timestep too small at clock edges, a change of 
 
 The wide-range wake, which integrates by trapezoidal integration, was then run with trtol=20 and its 0.5 us limit unchanged. It stopped with "timestep too small" at node xdut.xcore.xlspd.inb (the pd level shifter) at 2.65 us at typical and at 3.15 us at fast, both on clock edges.
 
-KLU in place of Sparse 1.3 (`.options klu`) made wake_wide at typical slower: the run was stopped after 8.6 CPU-minutes, against 6.5 minutes for the whole run with Sparse.
+With KLU in place of Sparse 1.3 (`.options klu`), wake_wide at typical had not finished after 8.6 CPU-minutes and was stopped, while the whole run with Sparse took 6.5 minutes.
+
+Breakpoints ahead of the rising clock edges only, instead of every edge, took 12 % fewer time points in wake_wide at typical (4,197 against 4,755 accepted) but more Newton iterations per point, so the iterations fell by only 3.5 % (21,605 against 22,386) and the run time by about as much (365 s against 378 s of analysis, side by side). That change was not run at the other corners and was not kept.
 
 Fix: both wake benches keep their integration settings, gear for wake_narrow and trapezoidal integration for wake_wide, at the default trtol and the 0.5 us limit. Within the clock burst a looser truncation tolerance is not a saving that they can keep. Saving only outp, outn and ready in wake_narrow gave the same figures and took 622 s against 626 s at typical, so that was not kept either.
