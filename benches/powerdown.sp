@@ -8,10 +8,13 @@
 .param vddlon=1 iref=10u
 
 * The clock keeps running through power-down, so the clock gate is exercised
-vclk clksrc 0 pulse(0 {vddl*vddlon} 0.1u 1n 1n 49n 100n)
+* With vddl absent the clock and its breakpoints start after the run, because the clock is then
+* flat at 0 V there, so its breakpoints would only cost time steps.
+.param tclkon={0.1u + 1m*(1 - vddlon)}
+vclk clksrc 0 pulse(0 {vddl*vddlon} {tclkon} 1n 1n 49n 100n)
 * Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.
 * Without them ngspice stopped with "timestep too small" at clock edges.
-vtick tick 0 pulse(0 1 {0.1u-3n} 1n 1n 1n 50n)
+vtick tick 0 pulse(0 1 {tclkon-3n} 1n 1n 1n 50n)
 rtick tick 0 1meg
 vrst rstsrc 0 pwl(0 0 0.1u 0 0.101u {vddl*vddlon})
 ven ensrc 0 pwl(0 0 0.3u 0 0.301u {vddl*vddlon} 4.5u {vddl*vddlon} 4.501u 0)

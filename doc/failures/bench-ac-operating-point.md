@@ -13,4 +13,6 @@ The extracted multiplier's nets turned out to be known before the run after all.
 
 Cause: the sparse solver chooses its pivot order in the first Newton iterations, while the nodesets still hold every node, and keeps it once they are released. After the Newton operating point the matrix held 174508 fill-in non-zeroes, against 11828 after the pseudo-transient, which explains why the sweep took about 41 s after it against 4 s after a pseudo-transient, and the drift check's 10 us transient 29 s against 9 s. The Newton solve itself took 6.6 s (19 iterations). The KLU solver, whose order does not depend on the values, was tried for the wide range's sweep, and its Newton did not converge in 100 iterations.
 
+A third way kept the pseudo-transient for each sweep and started only the drift check from the sweep's own point: `.options keepopinfo` keeps that point as a plot, and the drift check ran by `uic` from initial conditions on the same 981 nets. At typical the run took 96 s, and the drift check read 12.6 mV at s2n in the wide range and 420 mV at a of the second integrator in the narrow range, where the point itself is at rest to 0.06 uV. The kit's rhigh is an r3_cmc device with nodes of its own (a thermal node and the contact nodes) that no netlist names, and under `uic` they start at 0 V and kick the resistor strings.
+
 Fix: none kept. The bench keeps its two pseudo-transients per range, and the trial's make rule was dropped with it.
