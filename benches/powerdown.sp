@@ -8,8 +8,8 @@
 .param vddlon=1 iref=10u
 
 * The clock keeps running through power-down, so the clock gate is exercised
-* With vddl absent the clock and its breakpoints start after the run, because the clock is then
-* flat at 0 V there, so its breakpoints would only cost time steps.
+* With vddl absent the clock and its breakpoints start after the run. The clock is flat at 0 V
+* there, so its breakpoints would only cost time steps.
 .param tclkon={0.1u + 1m*(1 - vddlon)}
 vclk clksrc 0 pulse(0 {vddl*vddlon} {tclkon} 1n 1n 49n 100n)
 * Breakpoints 3 ns ahead of each clock edge keep the step short into the edge.
