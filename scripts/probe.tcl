@@ -12,30 +12,7 @@ proc usage {} {
     exit 2
 }
 
-# Read a netlist and join its continuation lines
-proc read_lines {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot open $path"
-    }
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
-    return $lines
-}
-
-proc write_lines {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.tmp $path
-}
+source [file join [file dirname [info script]] netlist.tcl]
 
 # Split an element line into its nodes and model, ahead of the first parameter
 proc element_fields {line} {

@@ -20,20 +20,14 @@ lassign $argv verilog_file spice_file
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set cell_file $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+source [file join [file dirname [info script]] netlist.tcl]
+
 # Read the pin order of every kit cell
 proc read_cells {path} {
-    if {[catch {open $path r} channel]} {
+    if {![file readable $path]} {
         fail "cannot open the std-cell SPICE file $path"
     }
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    close $channel
+    set lines [read_lines $path]
 
     set cells [dict create]
     foreach line $lines {
