@@ -13,7 +13,7 @@ vin insrc 0 sin(1.0 -0.25 {ftone})
 set num_threads=1
 
 save outp outn
-optran 0 0 0 200n 40u 0
+optran 0 0 0 50n 40u 0
 tran 1u 2.3m 0 1u
 
 * Stop if the transient ended early, so that no figure is printed from a cut run

@@ -8,7 +8,10 @@ covers it. A second set of cases from a later reading of the plan follows, and
 a table records the changes that the multiplier needed once it was
 simulated. The first cut was then reviewed as built (F1 to F12), the revision
 that answered it was reviewed before design (RA to RE), and the work orders for
-the corners and the layout were read for faults between them (W1 to W5). Every
+the corners and the layout were read for faults between them (W1 to W5). The
+second revision as built was reviewed in turn (G1 to G11), then the third
+revision before design (T1 to T5) and its work orders (O1 to O9). Rows whose
+fix comes in later work say so. Every
 figure here was measured on a run named beside it, or in the README's results
 table.
 
@@ -358,3 +361,245 @@ table.
        gain beside its margin.
      - The stability bench, and ``tests/test_least.tcl`` and
        ``tests/test_loopgain.tcl`` with unequal margins in both orders.
+
+.. list-table:: Review of the second revision as built
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Narrow range, worst mismatch sample at typical: when hold falls s dips
+       by about 80 mV, the copy followers' nodes ring at about 2 MHz for
+       1.5 us, the summing nodes' common mode moves 60 mV to 110 mV off vcm,
+       and the output is 15.6 mV from settled at ready.
+     - serious
+     - Comes in later work: a release in steps that keeps s still while r is
+       joined to n, damping of the path that rings, and a memory preset near
+       its working point (Matkap architecture, "Wake-up under mismatch").
+       Until then the three rows stay in ``signoff/pending``.
+     - wake_wide_diff_mismatch, wake_narrow_diff_mismatch, offset_wide and
+       offset_narrow over 10 samples, with the release charge and the summing
+       nodes' common mode printed by the settle benches.
+   * - G2
+     - CI cost 277 CPU-minutes (a run on this machine) to 313 (a loaded
+       run), so a machine with 2 cores would need about 140 minutes, over
+       CI's 120.
+     - serious
+     - The stability bench solves each mode's point once and shares it (see
+       O4); the powerdown bench reads 2 us to 4 us after en falls and starts
+       its clock after the run with vddl absent; the function bench fits a
+       shorter wide window by least squares under a 1 us step limit. No exact
+       and faster operating point was found for the ac bench (three ways,
+       failure note on the faster operating point of the ac bench), and no
+       saving that keeps the figures for the wake, settle and thd benches.
+       @G2RUN@
+     - ``.ci/run`` prints its wall and CPU time; the README's cost table.
+   * - G3
+     - The bias nodes of the OTAs and the multipliers float in power-down
+       and discharge as 1/t, so the powerdown bench read 0.62 uA of tail from
+       vdd 9.5 us after en fell, and its run was CI's longest.
+     - serious
+     - Every bias node of the OTA (ib, cmfb and cmr to vss, pb to vdd) and of
+       the multiplier (ib, vbn2, vbca, vbnd, vbcf, vbcm, vmn and dref to vss,
+       vbp, vpc, vbpd and dp to vdd) is pulled to its rail in power-down by a
+       0.5 um by 0.5 um switch from the pd level shifter, and the
+       multiplier's layout draws them. The memory gate gets none (T1). The
+       bench reads 2 us to 4 us after en falls. @G3RUN@
+     - powerdown_current at fast, with its vdd and vddl parts.
+   * - G4
+     - In the narrow range the response rises again to -25.9 dB at 1.59 MHz
+       at typical (-24.1 dB at fast), and no row bounds it.
+     - moderate
+     - Comes in later work: rows of the project's own on the largest gain
+       from 10 f0 to 10 MHz, with the ringing path of G1 as the first
+       suspect.
+     - stopband_wide and stopband_narrow from the ac bench.
+   * - G5
+     - The memory's loop in hold has a high-impedance node at r and its gate
+       capacitance behind two switches, and no bench measures its margin.
+     - moderate
+     - Comes in later work: the stability bench breaks it in its hold pass.
+     - mult_pm.
+   * - G6
+     - At vcm of 0.9 V the cascode at s keeps 0.109 V (fast) and 0.148 V
+       (slow) of the 0.2 V of headroom, with no design attempt recorded.
+     - moderate
+     - Comes in later work, with rows of the project's own at vcm of 0.9 V
+       and 1.1 V (see O5). Listed as headroom_vcm_low in ``signoff/pending``.
+     - The headroom bench at vcm of 0.9 V and 1.1 V at every corner.
+   * - G7
+     - Output noise is 916 uV at typical against the stretch figure of
+       250 uV. The largest contributors are the undegenerated bias devices
+       MB1 and MB12 of each multiplier.
+     - moderate
+     - Comes in later work: degenerate and enlarge MB0, MB1 and MB12 (O3
+       replaces the bias-line low-pass of the finding).
+     - ``noise`` with its five largest contributors.
+   * - G8
+     - The README calls the multiplier's schematic hand-written, while a
+       script drafts it from a hand-written device table.
+     - minor
+     - Comes in later work: the README says which schematics are drafted by
+       a script and which files are written by hand.
+     - Reading.
+   * - G9
+     - The drawn multiplier is 78,648 um² with 2.8 pF of wiring, larger than
+       the plain 100 pF MIM of 66,667 um² that it replaces.
+     - serious
+     - Comes in later work: a compact layout with devices under the MIM
+       where the kit allows, and a row of the project's own at 20,000 um².
+     - mult_area in ``signoff/mult.toml``.
+   * - G10
+     - ceq_ratio of the drawn multiplier reaches 0.1027 under 20 samples
+       against 0.103, because its factors are 2.05 and 20.2.
+     - moderate
+     - Comes in later work, after O1. Until then a redraw that takes
+       ceq_ratio out of the lock trims Cf at once.
+     - ceq_ratio in ``signoff/mult.toml``.
+   * - G11
+     - Under mismatch the differential output from vdd reaches -18.8 dB in
+       the narrow range near 1 MHz (review run, four samples, typical).
+     - serious
+     - Comes in later work: the path is found and repaired, and a row of the
+       project's own bounds it at -40 dB.
+     - supply_rejection over 10 samples at typical.
+
+.. list-table:: Review of the third revision
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The memory works at about 1.0 uA, while vmn is a replica of 1.5 uA,
+       so a preset at vmn lands about 0.5 uA off and then slews for about
+       1.3 us, which a 4.5 us ready cannot afford.
+     - serious
+     - Comes in later work: vmn from a replica of the return path, a strong
+       preset switched on only while it acts, and a hold loop of about
+       10 uS. The memory gate gets no power-down pull, because its leakage
+       budget at 100 C is tens of femtoamperes.
+     - wake_*_diff_mismatch and offset_* over 10 samples.
+   * - T2
+     - In a stepped release that frees s while r is cut from n, r reaches a
+       rail in about 10 ns and dumps 50 fC to 115 fC into n at the join.
+     - serious
+     - Comes in later work: r is joined to n while the S-side copy still
+       senses a, so r never floats.
+     - The release charge printed by the settle benches.
+   * - T3
+     - One clock cycle between release steps is shorter than s takes to
+       settle.
+     - moderate
+     - Comes in later work: the steps are spaced by the charge that each may
+       pass (about 50 fC).
+     - As T2.
+   * - T4
+     - The cost levers of the plan reach about 190 CPU-minutes at best, and
+       later work adds cost.
+     - serious
+     - Each change was timed with one run before it was adopted, and the
+       README keeps a target for each bench beside its measured cost. @T4RUN@
+     - ``.ci/run``'s CPU time; the README's cost table.
+   * - T5
+     - The ac, stability, noise and headroom benches start from the preset
+       state, in which the summing nodes sit up to 104 mV off vcm (narrow,
+       s2, typical).
+     - moderate
+     - Comes in later work: the replica of T1 fixes the state, and these
+       benches print the summing nodes' common mode.
+     - The operating-point benches.
+
+.. list-table:: Review of the work orders of the third revision
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - Centring ceq_ratio at 0.100 takes the worst of ratio_mismatch's 20
+       samples to about 0.0966, because the filter's ratio sits about 1.9 %
+       below the multiplier's (Q of 0.721 and 0.696 in the two ranges).
+     - serious
+     - Comes in later work: the Q difference between the ranges is removed
+       at its cause first, then the filter's ratio is centred within 1 % of
+       0.100 at every corner.
+     - ratio, ratio_mismatch, q_wide, q_narrow and ceq_ratio.
+   * - O2
+     - The noise bench runs with az high, so the memory gate is joined to vmn,
+       a state that the filter never runs in after a wake.
+     - serious
+     - Comes in later work: .noise in the state of operation, with the gate
+       held by a DC path that is silent in band.
+     - ``noise`` with its five largest contributors.
+   * - O3
+     - A bias-line low-pass fights the power-down pulls and cannot reach the
+       stretch figure, because flicker noise integrates as the logarithm of
+       the band.
+     - serious
+     - Comes in later work: the noise is lowered at its source by rhigh
+       degeneration and larger bias devices. The power-down pulls of this
+       revision sit on the bias nodes themselves, so no filtered node is
+       left behind a resistor.
+     - ``noise`` and powerdown_current.
+   * - O4
+     - The stability bench's loops cannot be measured on one integrator,
+       which has no operating point alone.
+     - serious
+     - The bench keeps the whole biquad. It solves each mode's point once by
+       the pseudo-transient and loads it as nodesets on all 525 nets of
+       matkap_core, from which every injection run starts Newton. At typical
+       the run fell from 806 s to 259 s, and no loop's margin moved by more
+       than 0.02 degree (failure note on the operating point shared by the
+       injection runs).
+     - ota_dm_pm, ota_cm_pm and mult_pm at every corner.
+   * - O5
+     - Taking the worst of vcm 0.9 V, 1.0 V and 1.1 V as the figure of the
+       met headroom rows would send them back to the pending list.
+     - serious
+     - Comes in later work: the met rows stay as they are, and rows of the
+       project's own, headroom_wide_vcm and headroom_narrow_vcm, take vcm of
+       0.9 V and 1.1 V through the ``at`` key.
+     - headroom_wide_vcm and headroom_narrow_vcm.
+   * - O6
+     - The stop-band rows reach 10 MHz, while the ac bench sweeps to 5 MHz.
+     - minor
+     - Comes in later work, with the stop-band rows: the sweep goes to
+       10 MHz, and the change is timed.
+     - stopband_wide and stopband_narrow.
+   * - O7
+     - The planted faults patch code that the work orders change.
+     - minor
+     - The power-down ports moved the context of the rq_length and
+       range_swap patches, and the layout fault's patch follows the new
+       layout script. Each still applies and is caught. The logic fault is
+       rewritten with the release in steps, in later work.
+     - The faults check of the CI run.
+   * - O8
+     - A release in steps needs about three controls beyond hold and az,
+       while the settle benches drive four controls at fixed counts.
+     - minor
+     - Comes in later work: each new control gets a level shifter of its own,
+       and the settle benches drive every control at the sequencer's counts.
+     - wake_*_diff_mismatch and offset_*.
+   * - O9
+     - Pulls driven from pd do not act while iref is absent and pd_n is
+       high, so they cannot define the nodes behind wake_noiref's 340 s runs.
+     - minor
+     - The trace found the run time in the 42-cycle clock burst (3,980 of
+       4,780 time points at typical), not in the bias state. With iref absent
+       the reference pin's 10 MOhm biases the core in weak inversion, and its
+       bias nodes settle within 3 us. Holding the pulls on while bias_ok was
+       low took 228 s against 226 s, so no change was made (failure note on
+       the run time of the wake with iref absent).
+     - wake_noiref's run time in the README's cost table.

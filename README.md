@@ -44,6 +44,8 @@ You wake the filter by raising en with the 10 MHz clock running. The sequencer r
 | az | with hold | after 30 cycles and 20 cycles of bias_ok |
 | ready | 5 cycles after hold falls | with en or on a range change |
 
+You power the filter down by lowering en. pd_n falls, and the pd level shifter cuts the reference in the bias block and pulls every bias node of the bias block, the OTAs and the multipliers to its rail through small switches, so no node of the core is left to discharge slowly. The memory gates get no switch, because their leakage budget at 100 C is tens of femtoamperes, and each wake stores them anew.
+
 ## Results
 
 The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit f6f54e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
@@ -137,7 +139,7 @@ Four faults are planted as `[[fault]]` entries, each a patch in `tests/cases/` w
 
 ## Layout of the multiplier
 
-`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
+`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. The twelve power-down switches sit at the right ends of the NMOS and PMOS bias rows, with taps of their own. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
 
 ![Multiplier layout](doc/mult_layout.png)
 
