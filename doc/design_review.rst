@@ -393,10 +393,14 @@ table.
        O4); the powerdown bench reads 2 us to 4 us after en falls and starts
        its clock after the run with vddl absent; the function bench fits a
        shorter wide window by least squares under a 1 us step limit. No exact
-       and faster operating point was found for the ac bench (three ways,
-       failure note on the faster operating point of the ac bench), and no
+       and faster operating point was found for the ac bench (six ways,
+       failure notes on the faster operating point of the ac bench and on
+       Newton from the narrow range's shared point), and no
        saving that keeps the figures for the wake, settle and thd benches.
-       @G2RUN@
+       The CI run of commit 02d44c4 took 2040 s and
+       243.2 CPU-minutes, against 2185 s and 267.2 CPU-minutes before, so the
+       ceiling of 200 is still missed and ci_time stays pending. The compact
+       layout of the multiplier is the next lever.
      - ``.ci/run`` prints its wall and CPU time; the README's cost table.
    * - G3
      - The bias nodes of the OTAs and the multipliers float in power-down
@@ -408,7 +412,8 @@ table.
        vbp, vpc, vbpd and dp to vdd) is pulled to its rail in power-down by a
        0.5 um by 0.5 um switch from the pd level shifter, and the
        multiplier's layout draws them. The memory gate gets none (T1). The
-       bench reads 2 us to 4 us after en falls. @G3RUN@
+       bench reads 2 us to 4 us after en falls. At fast it reads 1.33 uA, 0.026 uA of it from
+       vdd (CI run of commit 02d44c4).
      - powerdown_current at fast, with its vdd and vddl parts.
    * - G4
      - In the narrow range the response rises again to -25.9 dB at 1.59 MHz
@@ -506,7 +511,9 @@ table.
        later work adds cost.
      - serious
      - Each change was timed with one run before it was adopted, and the
-       README keeps a target for each bench beside its measured cost. @T4RUN@
+       README keeps a target for each bench beside its measured cost. The
+       targets add up to 150 CPU-minutes. The CI run of commit 02d44c4 took
+       243.2 CPU-minutes, above the ceiling, and ci_time stays pending.
      - ``.ci/run``'s CPU time; the README's cost table.
    * - T5
      - The ac, stability, noise and headroom benches start from the preset

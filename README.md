@@ -48,36 +48,36 @@ You power the filter down by lowering en. pd_n falls, and the pd level shifter c
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit f6f54e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 02d44c4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | ratio | >= 0.097, <= 0.103 |  | 0.09958 | 0.0997 | 0.09962 | extracted mult, other cells schematic |
-| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09803 to 0.1003 (20 samples) |  |  | extracted mult, other cells schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09886 to 0.1001 (20 samples) |  |  | extracted mult, other cells schematic |
 | cutoff_wide | >= 32500, <= 67500 | Hz | 5.021e+04 | 4.195e+04 | 6.032e+04 | extracted mult, other cells schematic |
 | cutoff_narrow | >= 3250, <= 6750 | Hz | 5000 | 4183 | 6009 | extracted mult, other cells schematic |
 | q_wide | >= 0.6, <= 0.85 |  | 0.7206 | 0.7248 | 0.7096 | extracted mult, other cells schematic |
-| q_narrow | >= 0.6, <= 0.85 |  | 0.6959 | 0.7043 | 0.6715 | extracted mult, other cells schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6959 | 0.7043 | 0.6714 | extracted mult, other cells schematic |
 | thd_wide | <= -50 | dBc | -103 | -93.85 | -108.6 | extracted mult, other cells schematic |
 | thd_narrow | <= -50 | dBc | -94.3 | -78.06 | -101.6 | extracted mult, other cells schematic |
 | wake_wide_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_wide_diff | <= 2 | mV | 0.0002067 | 5.634e-05 | 5.649e-05 | extracted mult, other cells schematic |
-| wake_wide_cm | <= 20 | mV | 0.002568 | 0.02357 | 0.002156 | extracted mult, other cells schematic |
+| wake_wide_diff | <= 2 | mV | 0.000124 | 0.0001045 | 6.729e-05 | extracted mult, other cells schematic |
+| wake_wide_cm | <= 20 | mV | 0.003615 | 0.02995 | 0.002269 | extracted mult, other cells schematic |
 | wake_narrow_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_narrow_diff | <= 2 | mV | 8.393e-05 | 5.005e-05 | 0.0001719 | extracted mult, other cells schematic |
-| wake_narrow_cm | <= 20 | mV | 0.03457 | 0.02988 | 0.04352 | extracted mult, other cells schematic |
+| wake_narrow_diff | <= 2 | mV | 0.0001568 | 4.007e-05 | 7.672e-05 | extracted mult, other cells schematic |
+| wake_narrow_cm | <= 20 | mV | 0.0342 | 0.02757 | 0.04347 | extracted mult, other cells schematic |
 | active_current | <= 1.1 | mA | 0.7311 |  |  | extracted mult, other cells schematic |
-| powerdown_current | <= 2 | uA |  |  | 1.91 | extracted mult, other cells schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.329 | extracted mult, other cells schematic |
 | function_pass_typ | >= -1, <= 1 | dB | -0.02213 |  |  | extracted mult, other cells schematic |
-| function_stop_typ | <= -30 | dB | -39.88 |  |  | extracted mult, other cells schematic |
-| function_pass | >= -1, <= 1 | dB | -0.02213 | -0.02977 | -0.01828 | extracted mult, other cells schematic |
-| function_stop | <= -30 | dB | -39.88 | -43.03 | -36.27 | extracted mult, other cells schematic |
+| function_stop_typ | <= -30 | dB | -39.98 |  |  | extracted mult, other cells schematic |
+| function_pass | >= -1, <= 1 | dB | -0.02213 | -0.09878 | -0.01576 | extracted mult, other cells schematic |
+| function_stop | <= -30 | dB | -39.98 | -43.13 | -36.37 | extracted mult, other cells schematic |
 | ota_dm_pm | >= 45 | deg | 75.27 | 79.49 | 70.16 | schematic (multiplier's probe variant) |
-| ota_cm_pm | >= 45 | deg | 61.13 | 65.07 | 55.51 | schematic (multiplier's probe variant) |
-| mult_pm | >= 45 | deg | 65.54 | 65.21 | 66.63 | schematic (multiplier's probe variant) |
-| noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.9 | extracted mult, other cells schematic |
-| model_cutoff_wide | <= 3 | % | 0.318 | 0.239 | 0.442 | model against extracted mult, other cells schematic |
-| model_cutoff_narrow | <= 3 | % | 0.112 | 0.077 | 0.245 | model against extracted mult, other cells schematic |
+| ota_cm_pm | >= 45 | deg | 61.11 | 65.05 | 55.49 | schematic (multiplier's probe variant) |
+| mult_pm | >= 45 | deg | 65.53 | 65.22 | 66.62 | schematic (multiplier's probe variant) |
+| noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.8 | extracted mult, other cells schematic |
+| model_cutoff_wide | <= 3 | % | 0.318 | 0.239 | 0.444 | model against extracted mult, other cells schematic |
+| model_cutoff_narrow | <= 3 | % | 0.112 | 0.08 | 0.245 | model against extracted mult, other cells schematic |
 | logic_failures | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | logic_unknowns | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | flow_violations | <= 0 |  | 0 |  |  | routed sequencer, OpenROAD |
@@ -89,39 +89,49 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
 | headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
 | headroom_narrow | >= 0.2 | V | 0.2487 | 0.2426 | 0.2132 | schematic (multiplier's probe variant) |
-| wake_wide_diff_mismatch | <= 2 | mV | 0.5187 to 5.975 (10 samples) |  |  | extracted mult, other cells schematic |
-| wake_narrow_diff_mismatch | <= 2 | mV | 4.427 to 37.32 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_wide | <= 10 | mV | 0.3516 to 8.903 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_narrow | <= 10 | mV | 0.35 to 10.11 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_wide_diff_mismatch | <= 2 | mV | 0.164 to 8.254 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_narrow_diff_mismatch | <= 2 | mV | 7.02 to 83.83 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_wide | <= 10 | mV | 0.3846 to 6.145 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_narrow | <= 10 | mV | 0.6849 to 11.9 (10 samples) |  |  | extracted mult, other cells schematic |
 
-Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 3.97 nA at typ, 2.85 nA at slow and 7.18 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the same CI run the stability bench also printed each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 13.5, 13.1 and 12.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 137, 110 and 180 degrees; 180 is printed where the loop has no unity crossing, with its largest gain, mult_n_gmax_db, beside it). The powerdown bench split its 1.29 uA from vddl and 0.62 uA from vdd at fast, with a shutdown tail of 5.72 uA 1.5 us to 3.5 us after en fell.
+Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 3.97 nA at typ, 2.85 nA at slow and 7.18 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the same CI run the stability bench also printed each OTA's unity-gain crossover with its real load (ota_crossover_mhz, 13.5, 13.1 and 12.6 MHz at typ, slow and fast) and the loop through the multipliers at the summing nodes (mult_n_pm_deg, 136, 110 and 180 degrees; 180 is printed where the loop has no unity crossing, with its largest gain, mult_n_gmax_db, beside it). The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.17 uA with vddl absent. The three mismatch rows of the wake read worse than before the power-down pulls, because the memory gates charge later in the wake (see the failure note on the wake under mismatch after the power-down pulls).
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit f6f54e2 on this machine's 8 cores they were 2185 s and 267.2 CPU-minutes, against the 30 minutes and about 150 CPU-minutes aimed at, so that aim is missed and stands in `signoff/pending` as ci_time. At this rate a machine with 2 cores would need about 134 minutes, over the 120 minutes that CI allows. The multiplier drawn and extracted costs most of the difference: an ac run at typical took 88 s with the extracted multipliers and 55 s with the schematic in single runs of `signoff sim`, because the layout splits the multiplier into 123 transistors (68 in the schematic) and adds about 2,400 capacitors to each. The narrow-range wake integrates by gear, which took about twice as long as trapezoidal integration (see the failure note on timestep too small at clock edges). The model, logic and flow benches added 6.7 run-minutes, and the sign-off spent 194 s on the three planted faults of the filter. The run before it, of commit fa2fb08, failed, because the supply and noise benches stopped on a variable that the drift reader no longer set (see the failure note on the drift figure).
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 02d44c4 on this machine's 8 cores they were 2040 s and 243.2 CPU-minutes. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, above which a machine with 2 cores does not finish within the 120 minutes that CI allows (at this rate it would need about 122 minutes). Both are missed, and ci_time stands in `signoff/pending`.
 
-The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in that CI run, 8 runs at a time, one ngspice thread each (total 254 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders.
+Each lever below was timed by single runs of `signoff sim` before it was adopted, and the bench printed the same figures within the tolerance given in its commit message.
 
-| Bench | Runs | Sum of run times | Longest run |
+| Lever | Bench | Before | After |
 |---|---|---|---|
-| function | 3 | 47.3 min | 958 s |
-| ac | 23 | 40.9 min | 123 s |
-| stability | 3 | 36.2 min | 785 s |
-| wake_narrow | 3 | 27.6 min | 579 s |
-| powerdown | 1 | 19.1 min | 1149 s |
-| wake_wide | 3 | 18.9 min | 397 s |
-| wake_noiref | 3 | 16.1 min | 340 s |
-| settle_narrow | 10 | 14.3 min | 94 s |
-| settle_wide | 10 | 13.0 min | 87 s |
-| model | 3 | 5.7 min | 127 s |
-| thd_wide | 3 | 4.1 min | 93 s |
-| noise | 3 | 3.5 min | 93 s |
-| thd_narrow | 3 | 3.3 min | 76 s |
-| headroom | 3 | 2.3 min | 51 s |
-| flow | 1 | 1.0 min | 61 s |
-| supply | 1 | 0.4 min | 26 s |
-| mult_noise | 3 | 0.1 min | 2 s |
-| logic | 1 | 0.0 min | 1 s |
+| one operating point per mode, shared by the injection runs as nodesets on all 525 nets of matkap_core | stability | 806 s at typ | 259 s at typ |
+| bias nodes pulled in power-down, window 2 us to 4 us after en falls, clock started after the run with vddl absent | powerdown | 1,149 s at fast (CI run of f6f54e2) | 699 s at fast |
+| wide window of 40 us fitted by least squares, 1 us step limit, three nodes saved | function | 942 s at typ | 779 s at typ |
+
+These were tried and not adopted, each with its failure note: six faster operating points for the ac bench (a 100 ns step, a supply ramp, a 20 us pseudo-transient, the drift check first with a 2.5 us pseudo-transient after it, nodesets on all 981 nets with the extracted multiplier's nets taken from `signoff extract`, and a drift check run by uic from the sweep's own point), a truncation tolerance of 20, breakpoints ahead of rising clock edges only and KLU in the wake benches, and the pulls held on while bias_ok is low in wake_noiref, whose run time turned out to be its clock burst. thd_narrow now takes a 50 ns pseudo-transient step, because 200 ns stopped at fast once the pulls were added. The 56 transistors of the power-down pulls add to every bench. The next lever is the multiplier drawn compact. Its extraction holds 135 transistors and about 2,400 capacitors against 80 transistors in its schematic, and before the pulls an ac run at typical took 88 s extracted and 55 s on the schematic.
+
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit 02d44c4, 8 runs at a time, one ngspice thread each (total 229 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
+
+| Bench | Runs | Sum of run times | Longest run | Target |
+|---|---|---|---|---|
+| ac | 23 | 45.6 min | 146 s | 28 min |
+| function | 3 | 40.9 min | 865 s | 26 min |
+| wake_narrow | 3 | 29.4 min | 614 s | 16 min |
+| wake_wide | 3 | 20.2 min | 418 s | 11 min |
+| wake_noiref | 3 | 17.6 min | 386 s | 9 min |
+| settle_narrow | 10 | 15.8 min | 106 s | 9 min |
+| settle_wide | 10 | 14.3 min | 96 s | 9 min |
+| stability | 3 | 12.2 min | 252 s | 10 min |
+| powerdown | 1 | 10.6 min | 638 s | 6 min |
+| model | 3 | 5.7 min | 121 s | 5 min |
+| thd_narrow | 3 | 4.8 min | 102 s | 2 min |
+| thd_wide | 3 | 4.5 min | 96 s | 3 min |
+| noise | 3 | 2.9 min | 74 s | 3 min |
+| headroom | 3 | 2.6 min | 56 s | 1.5 min |
+| flow | 1 | 1.0 min | 60 s | 1 min |
+| supply | 1 | 0.6 min | 33 s | 0.4 min |
+| mult_noise | 3 | 0.1 min | 3 s | 0.1 min |
+| logic | 1 | 0.0 min | 0 s | 0 min |
 
 ## Running it
 

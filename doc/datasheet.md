@@ -79,36 +79,36 @@ Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, an
 
 ## Performance
 
-The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit f6f54e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). In every bench but three the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads. The stability, headroom and mult_noise benches name the multiplier's devices and run its schematic. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
+The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 02d44c4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads. The stability, headroom and mult_noise benches name the multiplier's devices and run its schematic. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | ratio | >= 0.097, <= 0.103 |  | 0.09958 | 0.0997 | 0.09962 | extracted mult, other cells schematic |
-| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09803 to 0.1003 (20 samples) |  |  | extracted mult, other cells schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09886 to 0.1001 (20 samples) |  |  | extracted mult, other cells schematic |
 | cutoff_wide | >= 32500, <= 67500 | Hz | 5.021e+04 | 4.195e+04 | 6.032e+04 | extracted mult, other cells schematic |
 | cutoff_narrow | >= 3250, <= 6750 | Hz | 5000 | 4183 | 6009 | extracted mult, other cells schematic |
 | q_wide | >= 0.6, <= 0.85 |  | 0.7206 | 0.7248 | 0.7096 | extracted mult, other cells schematic |
-| q_narrow | >= 0.6, <= 0.85 |  | 0.6959 | 0.7043 | 0.6715 | extracted mult, other cells schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6959 | 0.7043 | 0.6714 | extracted mult, other cells schematic |
 | thd_wide | <= -50 | dBc | -103 | -93.85 | -108.6 | extracted mult, other cells schematic |
 | thd_narrow | <= -50 | dBc | -94.3 | -78.06 | -101.6 | extracted mult, other cells schematic |
 | wake_wide_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_wide_diff | <= 2 | mV | 0.0002067 | 5.634e-05 | 5.649e-05 | extracted mult, other cells schematic |
-| wake_wide_cm | <= 20 | mV | 0.002568 | 0.02357 | 0.002156 | extracted mult, other cells schematic |
+| wake_wide_diff | <= 2 | mV | 0.000124 | 0.0001045 | 6.729e-05 | extracted mult, other cells schematic |
+| wake_wide_cm | <= 20 | mV | 0.003615 | 0.02995 | 0.002269 | extracted mult, other cells schematic |
 | wake_narrow_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_narrow_diff | <= 2 | mV | 8.393e-05 | 5.005e-05 | 0.0001719 | extracted mult, other cells schematic |
-| wake_narrow_cm | <= 20 | mV | 0.03457 | 0.02988 | 0.04352 | extracted mult, other cells schematic |
+| wake_narrow_diff | <= 2 | mV | 0.0001568 | 4.007e-05 | 7.672e-05 | extracted mult, other cells schematic |
+| wake_narrow_cm | <= 20 | mV | 0.0342 | 0.02757 | 0.04347 | extracted mult, other cells schematic |
 | active_current | <= 1.1 | mA | 0.7311 |  |  | extracted mult, other cells schematic |
-| powerdown_current | <= 2 | uA |  |  | 1.91 | extracted mult, other cells schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.329 | extracted mult, other cells schematic |
 | function_pass_typ | >= -1, <= 1 | dB | -0.02213 |  |  | extracted mult, other cells schematic |
-| function_stop_typ | <= -30 | dB | -39.88 |  |  | extracted mult, other cells schematic |
-| function_pass | >= -1, <= 1 | dB | -0.02213 | -0.02977 | -0.01828 | extracted mult, other cells schematic |
-| function_stop | <= -30 | dB | -39.88 | -43.03 | -36.27 | extracted mult, other cells schematic |
+| function_stop_typ | <= -30 | dB | -39.98 |  |  | extracted mult, other cells schematic |
+| function_pass | >= -1, <= 1 | dB | -0.02213 | -0.09878 | -0.01576 | extracted mult, other cells schematic |
+| function_stop | <= -30 | dB | -39.98 | -43.13 | -36.37 | extracted mult, other cells schematic |
 | ota_dm_pm | >= 45 | deg | 75.27 | 79.49 | 70.16 | schematic (multiplier's probe variant) |
-| ota_cm_pm | >= 45 | deg | 61.13 | 65.07 | 55.51 | schematic (multiplier's probe variant) |
-| mult_pm | >= 45 | deg | 65.54 | 65.21 | 66.63 | schematic (multiplier's probe variant) |
-| noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.9 | extracted mult, other cells schematic |
-| model_cutoff_wide | <= 3 | % | 0.318 | 0.239 | 0.442 | model against extracted mult, other cells schematic |
-| model_cutoff_narrow | <= 3 | % | 0.112 | 0.077 | 0.245 | model against extracted mult, other cells schematic |
+| ota_cm_pm | >= 45 | deg | 61.11 | 65.05 | 55.49 | schematic (multiplier's probe variant) |
+| mult_pm | >= 45 | deg | 65.53 | 65.22 | 66.62 | schematic (multiplier's probe variant) |
+| noise | <= 250 (stretch) | uV | 916.3 | 951.4 | 915.8 | extracted mult, other cells schematic |
+| model_cutoff_wide | <= 3 | % | 0.318 | 0.239 | 0.444 | model against extracted mult, other cells schematic |
+| model_cutoff_narrow | <= 3 | % | 0.112 | 0.08 | 0.245 | model against extracted mult, other cells schematic |
 | logic_failures | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | logic_unknowns | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | flow_violations | <= 0 |  | 0 |  |  | routed sequencer, OpenROAD |
@@ -120,10 +120,10 @@ The table gives every row of the specification and of the project at the sign-of
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
 | headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
 | headroom_narrow | >= 0.2 | V | 0.2487 | 0.2426 | 0.2132 | schematic (multiplier's probe variant) |
-| wake_wide_diff_mismatch | <= 2 | mV | 0.5187 to 5.975 (10 samples) |  |  | extracted mult, other cells schematic |
-| wake_narrow_diff_mismatch | <= 2 | mV | 4.427 to 37.32 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_wide | <= 10 | mV | 0.3516 to 8.903 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_narrow | <= 10 | mV | 0.35 to 10.11 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_wide_diff_mismatch | <= 2 | mV | 0.164 to 8.254 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_narrow_diff_mismatch | <= 2 | mV | 7.02 to 83.83 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_wide | <= 10 | mV | 0.3846 to 6.145 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_narrow | <= 10 | mV | 0.6849 to 11.9 (10 samples) |  |  | extracted mult, other cells schematic |
 
 ### Frequency response
 
@@ -145,7 +145,7 @@ The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz rang
 
 ### Noise
 
-The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 916 uV at typ, 951 uV at slow, 916 uV at fast in the CI run of commit f6f54e2, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
+The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 916 uV at typ, 951 uV at slow, 916 uV at fast in the CI run of commit 02d44c4, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
 
 | Rank | Multiplier | Device | Output noise |
 |---|---|---|---|
@@ -159,7 +159,7 @@ The return-current memory's sampled noise current is estimated by the mult_noise
 
 ### Power-down current
 
-The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.91 uA against the specification's 2 uA, in the CI run of commit f6f54e2: 1.29 uA from vddl (the sequencer's leakage and its clock gate) and 0.62 uA from vdd. It is averaged over 20 whole clock cycles 9.5 us to 11.5 us after en falls. The shutdown tail, 1.5 us to 3.5 us after en falls, is 5.72 uA, and with vddl absent the filter draws 0.33 uA. The active current is 0.731 mA at 3.3 V, typical.
+The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit 02d44c4: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.17 uA, most of it the copy followers' sources still charging from the bench's cold start (see the failure note on the powered-down current with vddl absent). The active current is 0.731 mA at 3.3 V, typical.
 
 ### Crossings of the operating ranges
 
@@ -191,15 +191,15 @@ With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at s
 
 `model/matkap_model.sv` is a real-number SystemVerilog model of the whole IP for chip simulations, with the IP's pins (real inputs and outputs for the analog ones) and the sequencer's RTL inside. Each integrator is w0/s with a zero that stands for the multiplier's loss angle, and the hold mode is a fast pole that takes the output to the filter's DC point. Its parameters come from block simulations at the corner you simulate: the multiplier's Ceq and loss angle from its `mult_ac` circuit, extracted, the OTA's gain and unity-gain frequency, the rppd values and the filter's hold-mode pole. The `model` bench of `signoff/matkap.toml` computes them, runs the model with a stepped sine around each cutoff, and compares its -3 dB points with the whole filter's .ac at the same corner. Each run leaves the parameters in `parameters.svh` of its run folder, as defparam lines that a testbench can include beside its instance `dut` of the model (`model/record_tb.sv` shows how).
 
-The figures of the `model` bench in the CI run of commit f6f54e2 (model against the filter with the multiplier extracted):
+The figures of the `model` bench in the CI run of commit 02d44c4 (model against the filter with the multiplier extracted):
 
 | Corner | Range | Model cutoff | Transistor cutoff | Error | Model f0 | Model Q | Lag | Wake |
 |---|---|---|---|---|---|---|---|---|
-| typ | 50 kHz | 50054 Hz | 50214 Hz | 0.32 % | 48607 Hz | 0.754 | 0.0746 us | 3.85 us |
-| typ | 5 kHz | 4995 Hz | 5000 Hz | 0.11 % | 4956 Hz | 0.751 | 1.16 us | 3.83 us |
-| slow | 50 kHz | 41851 Hz | 41951 Hz | 0.24 % | 40486 Hz | 0.754 | 0.0763 us | 3.85 us |
-| slow | 5 kHz | 4180 Hz | 4183 Hz | 0.08 % | 4116 Hz | 0.751 | 1.17 us | 3.83 us |
-| fast | 50 kHz | 60052 Hz | 60319 Hz | 0.44 % | 58871 Hz | 0.755 | 0.0839 us | 3.85 us |
+| typ | 50 kHz | 50053 Hz | 50213 Hz | 0.32 % | 48606 Hz | 0.754 | 0.0746 us | 3.85 us |
+| typ | 5 kHz | 4995 Hz | 5000 Hz | 0.11 % | 4956 Hz | 0.751 | 1.16 us | 3.82 us |
+| slow | 50 kHz | 41850 Hz | 41951 Hz | 0.24 % | 40485 Hz | 0.754 | 0.0763 us | 3.85 us |
+| slow | 5 kHz | 4179 Hz | 4183 Hz | 0.08 % | 4116 Hz | 0.751 | 1.17 us | 3.82 us |
+| fast | 50 kHz | 60051 Hz | 60319 Hz | 0.44 % | 58870 Hz | 0.755 | 0.0839 us | 3.85 us |
 | fast | 5 kHz | 5994 Hz | 6009 Hz | 0.24 % | 6080 Hz | 0.751 | 1.39 us | 3.89 us |
 
 f0 and Q are those of the model's pole pair before the integrators' zeros. The zeros stand for the multiplier's loss angle (1.56 degrees at 50 kHz and 2.11 degrees at 5 kHz at typical, from mult_ac), which damps the response near the cutoff, so the Q seen at the output falls from the pole pair's 0.75 to about the 0.72 that the ac bench reads. The wake time is the model's, from en to ready, and the hold-mode pole (TAU_HOLD) is read from the filter's .ac in hold: 0.375 us at typ, 0.452 us at slow, 0.308 us at fast.
@@ -220,13 +220,13 @@ These rows are missed and stand in `signoff/pending` with their reasons and best
 
 | Row | Limit | Figure | Cause |
 |---|---|---|---|
-| wake_wide_diff_mismatch | 2 mV | 0.519 mV to 5.98 mV over 10 samples | the return-current memory starts cold at each wake and has not settled when az falls |
-| wake_narrow_diff_mismatch | 2 mV | 4.43 mV to 37.3 mV over 10 samples | the same, with the narrow range's larger copy gain |
-| offset_narrow | 10 mV | 0.35 mV to 10.1 mV over 10 samples | the same unsettled memory current |
+| wake_wide_diff_mismatch | 2 mV | 0.164 mV to 8.25 mV over 10 samples | the return-current memory starts cold at each wake and has not settled when az falls |
+| wake_narrow_diff_mismatch | 2 mV | 7.02 mV to 83.8 mV over 10 samples | the same, with the narrow range's larger copy gain |
+| offset_narrow | 10 mV | 0.685 mV to 11.9 mV over 10 samples | the same unsettled memory current |
 | headroom at vcm of 0.9 V | 0.2 V | 0.109 V at fast, 0.148 V at slow | the trough of S is too low for the cascode at S and its fold sink together |
 | noise (stretch) | 250 uV | 916 uV at typ, 951 uV at slow, 916 uV at fast | flicker noise of the multipliers' bias mirrors |
 | memory_noise (stretch) | 0.5 nA | 3.97 nA at typ, 2.85 nA at slow, 7.18 nA at fast | the memory's sampled thermal noise, an estimate from .noise |
 
-The three mismatch rows had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
+The three mismatch rows had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit 02d44c4. They read worse than before the power-down pulls (0.519 mV to 5.98 mV, 4.43 mV to 37.3 mV and 0.35 mV to 10.1 mV), because the bias now starts each wake from the rails and the memory gates charge later. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
 
 The 5 kHz range's stop band rises to about -25 dB near 1.5 MHz (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.
