@@ -48,7 +48,7 @@ You power the filter down by lowering en. pd_n falls, and the pd level shifter c
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 02d44c4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ Noise and memory_noise are stretch rows and gate nothing. memory_noise is an est
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 02d44c4 on this machine's 8 cores they were 2040 s and 243.2 CPU-minutes. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, above which a machine with 2 cores does not finish within the 120 minutes that CI allows (at this rate it would need about 122 minutes). Both are missed, and ci_time stands in `signoff/pending`.
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 698087c on this machine's 8 cores they were 1854 s and 222.5 CPU-minutes. The run of commit 02d44c4, with the same circuits and benches, had taken 2040 s and 243.2 CPU-minutes, so runs of this CI on this machine spread by about 9 %. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 222.5 CPU-minutes would take about 111 minutes and 243.2 about 122, so a 2-core machine is at or over the limit.
 
 Each lever below was timed by single runs of `signoff sim` before it was adopted, and the bench printed the same figures within the tolerance given in its commit message.
 
@@ -110,28 +110,28 @@ Each lever below was timed by single runs of `signoff sim` before it was adopted
 
 These were tried and not adopted, each with its failure note: six faster operating points for the ac bench (a 100 ns step, a supply ramp, a 20 us pseudo-transient, the drift check first with a 2.5 us pseudo-transient after it, nodesets on all 981 nets with the extracted multiplier's nets taken from `signoff extract`, and a drift check run by uic from the sweep's own point), a truncation tolerance of 20, breakpoints ahead of rising clock edges only and KLU in the wake benches, and the pulls held on while bias_ok is low in wake_noiref, whose run time turned out to be its clock burst. thd_narrow now takes a 50 ns pseudo-transient step, because 200 ns stopped at fast once the pulls were added. The 56 transistors of the power-down pulls add to every bench. The next lever is the multiplier drawn compact. Its extraction holds 135 transistors and about 2,400 capacitors against 80 transistors in its schematic, and before the pulls an ac run at typical took 88 s extracted and 55 s on the schematic.
 
-The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit 02d44c4, 8 runs at a time, one ngspice thread each (total 229 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit 698087c, 8 runs at a time, one ngspice thread each (total 211 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
 
 | Bench | Runs | Sum of run times | Longest run | Target |
 |---|---|---|---|---|
-| ac | 23 | 45.6 min | 146 s | 28 min |
-| function | 3 | 40.9 min | 865 s | 26 min |
-| wake_narrow | 3 | 29.4 min | 614 s | 16 min |
-| wake_wide | 3 | 20.2 min | 418 s | 11 min |
-| wake_noiref | 3 | 17.6 min | 386 s | 9 min |
-| settle_narrow | 10 | 15.8 min | 106 s | 9 min |
-| settle_wide | 10 | 14.3 min | 96 s | 9 min |
-| stability | 3 | 12.2 min | 252 s | 10 min |
-| powerdown | 1 | 10.6 min | 638 s | 6 min |
-| model | 3 | 5.7 min | 121 s | 5 min |
-| thd_narrow | 3 | 4.8 min | 102 s | 2 min |
-| thd_wide | 3 | 4.5 min | 96 s | 3 min |
-| noise | 3 | 2.9 min | 74 s | 3 min |
-| headroom | 3 | 2.6 min | 56 s | 1.5 min |
-| flow | 1 | 1.0 min | 60 s | 1 min |
-| supply | 1 | 0.6 min | 33 s | 0.4 min |
-| mult_noise | 3 | 0.1 min | 3 s | 0.1 min |
-| logic | 1 | 0.0 min | 0 s | 0 min |
+| ac | 23 | 41.5 min | 129 s | 28 min |
+| function | 3 | 38.2 min | 805 s | 26 min |
+| wake_narrow | 3 | 27.3 min | 567 s | 16 min |
+| wake_wide | 3 | 18.9 min | 400 s | 11 min |
+| wake_noiref | 3 | 15.5 min | 323 s | 9 min |
+| settle_narrow | 10 | 12.9 min | 83 s | 9 min |
+| settle_wide | 10 | 12.8 min | 86 s | 9 min |
+| stability | 3 | 11.9 min | 241 s | 10 min |
+| powerdown | 1 | 10.3 min | 619 s | 6 min |
+| model | 3 | 5.7 min | 127 s | 5 min |
+| thd_narrow | 3 | 4.9 min | 99 s | 2 min |
+| thd_wide | 3 | 4.3 min | 99 s | 3 min |
+| noise | 3 | 2.8 min | 71 s | 3 min |
+| headroom | 3 | 2.3 min | 50 s | 1.5 min |
+| flow | 1 | 0.9 min | 55 s | 1 min |
+| supply | 1 | 0.6 min | 34 s | 0.4 min |
+| mult_noise | 3 | 0.1 min | 2 s | 0.1 min |
+| logic | 1 | 0.0 min | 1 s | 0 min |
 
 ## Running it
 

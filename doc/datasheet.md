@@ -79,7 +79,7 @@ Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, an
 
 ## Performance
 
-The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 02d44c4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads. The stability, headroom and mult_noise benches name the multiplier's devices and run its schematic. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
+The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads. The stability, headroom and mult_noise benches name the multiplier's devices and run its schematic. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz rang
 
 ### Noise
 
-The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 916 uV at typ, 951 uV at slow, 916 uV at fast in the CI run of commit 02d44c4, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
+The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 916 uV at typ, 951 uV at slow, 916 uV at fast in the CI run of commit 698087c, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
 
 | Rank | Multiplier | Device | Output noise |
 |---|---|---|---|
@@ -159,7 +159,7 @@ The return-current memory's sampled noise current is estimated by the mult_noise
 
 ### Power-down current
 
-The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit 02d44c4: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.17 uA, most of it the copy followers' sources still charging from the bench's cold start (see the failure note on the powered-down current with vddl absent). The active current is 0.731 mA at 3.3 V, typical.
+The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit 698087c: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.17 uA, most of it the copy followers' sources still charging from the bench's cold start (see the failure note on the powered-down current with vddl absent). The active current is 0.731 mA at 3.3 V, typical.
 
 ### Crossings of the operating ranges
 
@@ -191,7 +191,7 @@ With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at s
 
 `model/matkap_model.sv` is a real-number SystemVerilog model of the whole IP for chip simulations, with the IP's pins (real inputs and outputs for the analog ones) and the sequencer's RTL inside. Each integrator is w0/s with a zero that stands for the multiplier's loss angle, and the hold mode is a fast pole that takes the output to the filter's DC point. Its parameters come from block simulations at the corner you simulate: the multiplier's Ceq and loss angle from its `mult_ac` circuit, extracted, the OTA's gain and unity-gain frequency, the rppd values and the filter's hold-mode pole. The `model` bench of `signoff/matkap.toml` computes them, runs the model with a stepped sine around each cutoff, and compares its -3 dB points with the whole filter's .ac at the same corner. Each run leaves the parameters in `parameters.svh` of its run folder, as defparam lines that a testbench can include beside its instance `dut` of the model (`model/record_tb.sv` shows how).
 
-The figures of the `model` bench in the CI run of commit 02d44c4 (model against the filter with the multiplier extracted):
+The figures of the `model` bench in the CI run of commit 698087c (model against the filter with the multiplier extracted):
 
 | Corner | Range | Model cutoff | Transistor cutoff | Error | Model f0 | Model Q | Lag | Wake |
 |---|---|---|---|---|---|---|---|---|
@@ -227,6 +227,6 @@ These rows are missed and stand in `signoff/pending` with their reasons and best
 | noise (stretch) | 250 uV | 916 uV at typ, 951 uV at slow, 916 uV at fast | flicker noise of the multipliers' bias mirrors |
 | memory_noise (stretch) | 0.5 nA | 3.97 nA at typ, 2.85 nA at slow, 7.18 nA at fast | the memory's sampled thermal noise, an estimate from .noise |
 
-The three mismatch rows had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit 02d44c4. They read worse than before the power-down pulls (0.519 mV to 5.98 mV, 4.43 mV to 37.3 mV and 0.35 mV to 10.1 mV), because the bias now starts each wake from the rails and the memory gates charge later. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
+The three mismatch rows had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit 698087c. They read worse than before the power-down pulls (0.519 mV to 5.98 mV, 4.43 mV to 37.3 mV and 0.35 mV to 10.1 mV), because the bias now starts each wake from the rails and the memory gates charge later. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
 
 The 5 kHz range's stop band rises to about -25 dB near 1.5 MHz (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.

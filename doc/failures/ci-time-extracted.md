@@ -10,4 +10,4 @@ Still open: the CI time stays in the pending list as ci_time. The stability benc
 
 The CI run of commit f6f54e2, which adds the model, logic and flow benches and two planted faults, took 2185 s and 267.2 CPU-minutes. Those benches cost 6.7 run-minutes and the faults of the filter 194 s of wall time, so the aim is missed by about as much as before. The pending row lists the attempts above: the pseudo-transient step (kept), the coupling capacitors moved to ground and the merged transistors (rejected), the order of the benches (no gain) and a Newton start in the stability bench (failed).
 
-Later work shared the stability bench's operating point among its injection runs (see the failure note on the operating point shared by the injection runs), so the stability bench no longer solves it before each of them, pulled the bias nodes in power-down, which shortened the powerdown bench, and fitted the function bench's wide window by least squares. The CI run of commit 02d44c4 took 2040 s and 243.2 CPU-minutes, still above the ceiling of 200. The pending row and the README's cost table give each lever's saving.
+Later work shared the stability bench's operating point among its injection runs (see the failure note on the operating point shared by the injection runs), so the stability bench no longer solves it before each of them, pulled the bias nodes in power-down, which shortened the powerdown bench, and fitted the function bench's wide window by least squares. The CI run of commit 698087c took 1854 s and 222.5 CPU-minutes (2040 s and 243.2 CPU-minutes in the run of commit 02d44c4, with the same circuits), still above the ceiling of 200. The pending row and the README's cost table give each lever's saving.
