@@ -31,11 +31,14 @@ build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch
 OTA_CUTS  := dmp:inp:XMP1.g dmn:inn:XMP2.g cm:cms:XMP10.g
 # The multiplier's follower amplifier at its A input, each copy follower at its shunt gate, and the summing-node loop at both gates that sense a summing node.
 MULT_CUTS := follower:a:XMA2.g copys:ys:XMF5.g copyw:yw:XMW5.g copyn:yn:XMN5.g sum:ns:XMA4.g ref:ref:XMA3.g
+# The same cuts in the drawn multiplier, whose extracted devices are found by their nets
+DRAWN_CUTS := follower:a:mos@fm copys:ys:mos@xs copyw:yw:mos@xw copyn:yn:mos@xn sum:ns:mos@fm ref:ref:mos@fp
 PROBES    := build/probe/ota_probe.spice build/probe/mult_probe.spice build/probe/integrator.spice \
+             build/probe/mult_drawn.spice build/probe/integrator_drawn.spice \
              build/probe/stability_nodeset.sp build/probe/stability_nodeset.ctl
 # Netlists of the stability bench's circuit, matkap_core at the top
-STABILITY := spice/matkap_core.spice spice/biquad.spice build/probe/integrator.spice build/probe/ota_probe.spice \
-             build/probe/mult_probe.spice build/xschem/lshift.spice build/xschem/bias.spice build/xschem/tgate.spice
+STABILITY := spice/matkap_core.spice spice/biquad.spice build/probe/integrator_drawn.spice build/probe/ota_probe.spice \
+             build/probe/mult_drawn.spice build/xschem/lshift.spice build/xschem/bias.spice build/xschem/tgate.spice
 
 probes: $(PROBES)
 
@@ -46,9 +49,22 @@ build/probe/ota_probe.spice: build/xschem/ota.spice scripts/probe.tcl Makefile
 build/probe/mult_probe.spice: build/xschem/mult.spice scripts/probe.tcl Makefile
 	tclsh scripts/probe.tcl cell $< $@ mult mult_probe $(MULT_CUTS)
 
-# Write the integrator level around the probe variants
+# Extract the drawn multiplier as the sign-off does
+build/extracted/mult.spice: build/layout/mult.gds build/lvs/mult.spice signoff/matkap.toml
+	signoff extract signoff/matkap.toml mult
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+# Couplings under 0.5 fF go to vss at both ends, because the thousands of small ones fill the
+# sparse matrix of each sweep. Every net keeps its total capacitance.
+build/probe/mult_drawn.spice: build/extracted/mult.spice scripts/probe.tcl Makefile
+	tclsh scripts/probe.tcl cell $< $@ mult mult_drawn -lump 5e-16 $(DRAWN_CUTS)
+
+# Write the integrator levels around the probe variants
 build/probe/integrator.spice: spice/integrator.spice scripts/probe.tcl
 	tclsh scripts/probe.tcl level $< $@ ota=ota_probe mult=mult_probe
+
+build/probe/integrator_drawn.spice: spice/integrator.spice scripts/probe.tcl
+	tclsh scripts/probe.tcl level $< $@ ota=ota_probe mult=mult_drawn
 
 # List every net of the stability bench's circuit for its shared operating point
 build/probe/stability_nodeset.sp build/probe/stability_nodeset.ctl &: $(STABILITY) scripts/nodeset.tcl Makefile

@@ -1,12 +1,13 @@
 * Matkap loop stability by double injection
-.include $ROOT/build/probe/integrator.spice
+.include $ROOT/build/probe/integrator_drawn.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/matkap_core.spice
 .include $ROOT/benches/fixtures/core.sp
 .include $ROOT/build/probe/ota_probe.spice
-.include $ROOT/build/probe/mult_probe.spice
+.include $ROOT/build/probe/mult_drawn.spice
 .include $ROOT/build/probe/stability_nodeset.sp
 
+* The four multipliers are the drawn layout as extracted, under the probe variant's name (see the Makefile).
 * The multipliers' memory sits in its preset state (az high), so its gate rests at the bias replica.
 * In the hold pass az stays high with hold, as the sequencer sets them, so each memory is diode-connected to its return node.
 .param rngv=0 pdv=1 holdv=0 azv=1
@@ -72,6 +73,13 @@ foreach pass 1 2 3
   op
   source benches/fixtures/nodeset.ctl
 
+  * Solve every narrow-range analysis by its own pseudo-transient instead.
+  * Newton from the shared point meets a singular matrix in that range, and the pseudo-transient
+  * that follows a failed Newton run does not finish.
+  if $pass = 2
+    optran 0 0 0 50n 40u 0
+  end
+
   * Check that the shared operating point holds
   source benches/fixtures/drift.ctl
 
@@ -107,38 +115,37 @@ foreach pass 1 2 3
     set signs = ( -1 1 1 -1 )
     source benches/fixtures/loopgain.ctl
     set summing = ( $summing $loopmargin )
-  end
 
-  * Follower amplifier of one multiplier of the second integrator
-  set mult = xdut.xbq.xi2.xmp
-  set loop = mult2_follower_$mode
-  set group = mult_follower
-  set probes = ( $mult )
-  set labels = ( follower )
-  set signs = ( 1 )
-  source benches/fixtures/loopgain.ctl
-  set follower = ( $follower $loopmargin )
-
-  * S-side copy follower
-  set loop = mult2_copys_$mode
-  set group = mult_copys
-  set labels = ( copys )
-  source benches/fixtures/loopgain.ctl
-  set copys = ( $copys $loopmargin )
-
-  * A-side copy follower of the selected range, the other one being cut off
-  if $pass = 2
-    set loop = mult2_copyn_$mode
-    set group = mult_copyn
-    set labels = ( copyn )
+    * Follower amplifier of one multiplier
+    set loop = mult{$stage}_follower_$mode
+    set group = mult_follower
+    set probes = ( $mult )
+    set labels = ( follower )
+    set signs = ( 1 )
     source benches/fixtures/loopgain.ctl
-    set copyn = ( $copyn $loopmargin )
-  else
-    set loop = mult2_copyw_$mode
-    set group = mult_copyw
-    set labels = ( copyw )
+    set follower = ( $follower $loopmargin )
+
+    * S-side copy follower
+    set loop = mult{$stage}_copys_$mode
+    set group = mult_copys
+    set labels = ( copys )
     source benches/fixtures/loopgain.ctl
-    set copyw = ( $copyw $loopmargin )
+    set copys = ( $copys $loopmargin )
+
+    * A-side copy follower of the selected range, the other one being cut off
+    if $pass = 2
+      set loop = mult{$stage}_copyn_$mode
+      set group = mult_copyn
+      set labels = ( copyn )
+      source benches/fixtures/loopgain.ctl
+      set copyn = ( $copyn $loopmargin )
+    else
+      set loop = mult{$stage}_copyw_$mode
+      set group = mult_copyw
+      set labels = ( copyw )
+      source benches/fixtures/loopgain.ctl
+      set copyw = ( $copyw $loopmargin )
+    end
   end
 end
 

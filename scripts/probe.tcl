@@ -7,7 +7,10 @@ proc fail {message} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh probe.tcl cell INPUT OUTPUT CELL NEWNAME LABEL:NET:DEVICE.PIN\[,DEVICE.PIN\]..."
+    puts stderr "usage: tclsh probe.tcl cell INPUT OUTPUT CELL NEWNAME ?-lump FARADS? LABEL:NET:TERMINAL\[,TERMINAL\]..."
+    puts stderr "       where TERMINAL is DEVICE.PIN, or mos@NET for every MOS gate on the cut's net"
+    puts stderr "       whose drain or source is on NET (extracted netlists, whose devices are renumbered),"
+    puts stderr "       and -lump moves every coupling capacitor under FARADS to vss at both of its nets"
     puts stderr "       tclsh probe.tcl level INPUT OUTPUT CELL=NEWCELL..."
     exit 2
 }
@@ -28,8 +31,61 @@ proc element_fields {line} {
 # Pin positions of the kit's MOS subcircuits
 set pin_index {d 1 g 2 s 3 b 4}
 
+# Move the gate of every MOS whose gate is on net and whose drain or source is on channel
+proc cut_by_nets {body cell net channel forward} {
+    set found 0
+    for {set row 0} {$row < [llength $body]} {incr row} {
+        lassign [element_fields [lindex $body $row]] head params
+        if {[llength $head] != 6 || ![regexp -nocase {^sg13_\w+_[np]mos$} [lindex $head end]]} continue
+        lassign $head name drain gate source
+        if {![string equal -nocase $gate $net]} continue
+        if {![string equal -nocase $drain $channel] && ![string equal -nocase $source $channel]} continue
+        lset head 2 $forward
+        lset body $row [join [concat $head $params]]
+        incr found
+    }
+    if {!$found} {
+        fail "no MOS of $cell has its gate on $net and its drain or source on $channel"
+    }
+    puts "probe: $found MOS of $cell with gate $net and channel on $channel"
+    return $body
+}
+
+# Move each coupling capacitor under limit to vss at both of its nets, one capacitor a net
+proc lump_couplings {body limit} {
+    set kept {}
+    set lumped [dict create]
+    set count 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 4 && [string match -nocase c* [lindex $words 0]]} {
+            lassign $words name first second value
+            if {![string is double -strict $value]} {
+                fail "capacitor $name has the value $value, not a number in farads"
+            }
+            if {$value < $limit && "vss" ni [list $first $second]} {
+                foreach net [list $first $second] {
+                    if {![dict exists $lumped $net]} {
+                        dict set lumped $net 0.0
+                    }
+                    dict set lumped $net [expr {[dict get $lumped $net] + $value}]
+                }
+                incr count
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    set index 0
+    dict for {net value} $lumped {
+        lappend kept "clump[incr index] $net vss [format %.4e $value]"
+    }
+    puts "probe: moved $count coupling capacitors under $limit F to vss on $index nets"
+    return $kept
+}
+
 # Copy one cell under a new name, with a 0 V source and a 0 A source at each cut
-proc make_cell {input output cell newname cuts} {
+proc make_cell {input output cell newname cuts {lump {}}} {
     global pin_index
     set lines [read_lines $input]
 
@@ -64,6 +120,9 @@ proc make_cell {input output cell newname cuts} {
 
     # Apply each cut to the cell's own lines
     set body [lrange [dict get $blocks $cell] 1 end-1]
+    if {$lump ne {}} {
+        set body [lump_couplings $body $lump]
+    }
     set added {}
     foreach cut $cuts {
         set parts [split $cut :]
@@ -73,8 +132,12 @@ proc make_cell {input output cell newname cuts} {
         lassign $parts label net terminals
         set forward probe_$label
         foreach terminal [split $terminals ,] {
+            if {[regexp {^mos@(\S+)$} $terminal -> channel]} {
+                set body [cut_by_nets $body $cell $net $channel $forward]
+                continue
+            }
             if {![regexp {^([^.]+)\.(\w+)$} $terminal -> device pin]} {
-                fail "terminal $terminal of cut $label is not DEVICE.PIN"
+                fail "terminal $terminal of cut $label is neither DEVICE.PIN nor mos@NET"
             }
             if {[dict exists $pin_index $pin]} {
                 set index [dict get $pin_index $pin]
@@ -180,7 +243,16 @@ switch -- $mode {
     cell {
         if {[llength $arguments] < 3} usage
         set cuts [lassign $arguments cell newname]
-        make_cell $input $output $cell $newname $cuts
+        set lump {}
+        if {[lindex $cuts 0] eq "-lump"} {
+            set lump [lindex $cuts 1]
+            if {![string is double -strict $lump] || $lump <= 0} {
+                fail "-lump needs a capacitance in farads, not '$lump'"
+            }
+            set cuts [lrange $cuts 2 end]
+        }
+        if {[llength $cuts] == 0} usage
+        make_cell $input $output $cell $newname $cuts $lump
     }
     level {
         make_level $input $output $arguments

@@ -61,7 +61,10 @@ close $handle
 
 # Benches that run the multiplier's schematic under its probe variant's name, because they
 # name its devices, which the extracted netlist renumbers
-set probe_benches {headroom stability mult_noise}
+set probe_benches {headroom mult_noise}
+
+# Benches that run the drawn multiplier's extraction under a probe variant's name
+set drawn_probe_benches {stability}
 
 # Format one corner's figures, a range where there are samples
 proc show {numbers} {
@@ -92,6 +95,8 @@ foreach row $rows {
     set bench [lindex [split [dict get $row figure] .] 0]
     if {$source ne "not measured" && $bench in $probe_benches} {
         set source "schematic (multiplier's probe variant)"
+    } elseif {$source ne "not measured" && $bench in $drawn_probe_benches} {
+        set source "extracted mult (probe variant), other cells schematic"
     } elseif {$source ne "not measured" && $bench eq "logic"} {
         set source "RTL and mapped netlist, Icarus"
     } elseif {$source ne "not measured" && $bench eq "flow"} {
