@@ -175,6 +175,11 @@ table.
        stability bench breaks the four sense gates of the second integrator
        differentially, because the two summing nodes are now cross-coupled.
      - ``ac`` bench, ratio_mismatch row (20 samples).
+   * - M3
+     - Drawn, the narrow copy loop sits near the s-side one, and the loop
+       through the summing nodes peaks at +8.8 dB, ringing at 1.6 MHz.
+     - CY3 grows to 0.80 pF in two units.
+     - ``stability`` on the drawn extraction, mult_pm.
 
 .. list-table:: Review of the first cut
    :header-rows: 1

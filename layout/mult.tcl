@@ -713,11 +713,13 @@ stack [dict get $spines g] [expr {$ytop + 1.9}] metal3 metal6
 rect metal5 148.2 2.0 149.8 [expr {$ycap + $cap_pitch_y + 1.0}]
 stack 149.0 2.0 metal1 metal5
 
-# Place the compensation capacitors at ys, yw and yn, over vdd, in a column to the right
+# Place the compensation capacitors at ys, yw and yn, over vdd, in a column to the right.
+# yn takes two units 22 um long, because the generator stops at 30 um.
 set xcomp 194.6
-set compensation {ys 16.6 212.0 97.0 yw 34.6 208.0 92.5 yn 52.6 204.0 88.0}
-foreach {net y riser level} $compensation {
-    device cy$net cap_cmim [expr {$xcomp - 6.6}] [expr {$y - 6.6}] w 12 l 12
+set compensation {ys cyys 10.0 12 212.0 97.0 yw cyyw 26.0 12 208.0 92.5
+    yn cyyn0 46.0 22 204.0 88.0 yn cyyn1 71.0 22 204.0 88.0}
+foreach {net name y length riser level} $compensation {
+    device $name cap_cmim [expr {$xcomp - 6.6}] [expr {$y - $length / 2.0 - 0.6}] w 12 l $length
     rect metal6 [expr {$xcomp + 5.0}] [expr {$y - 1.0}] [expr {$riser + 1.0}] [expr {$y + 1.0}]
     rect metal6 [expr {$riser - 1.0}] [expr {$y - 1.0}] [expr {$riser + 1.0}] [expr {$level + 1.0}]
     rect metal6 [dict get $spines $net] [expr {$level - 1.0}] [expr {$riser + 1.0}] [expr {$level + 1.0}]
@@ -725,7 +727,7 @@ foreach {net y riser level} $compensation {
     rect metal5 186.0 [expr {$y - 1.0}] [expr {$xcomp - 6.0}] [expr {$y + 1.0}]
     dict lappend spine_ends $net $level
 }
-rect metal5 186.0 [expr {16.6 - 1.0}] 188.0 102.5
+rect metal5 186.0 [expr {10.0 - 1.0}] 188.0 102.5
 rect metal5 [dict get $spines vdd] 100.5 188.0 102.5
 stack [dict get $spines vdd] 101.5 metal3 metal5
 

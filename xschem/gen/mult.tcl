@@ -35,7 +35,9 @@ proc rhigh {name w l p m {note {}}} {
     dev rhigh $name [dict create w $w l $l] [dict create P $p M $m] $note
 }
 proc mim {name size top bottom {note {}}} {
-    dev cmim $name [dict create w $size l $size] [dict create c0 $top c1 $bottom] $note
+    lassign $size w l
+    if {$l eq {}} {set l $w}
+    dev cmim $name [dict create w $w l $l] [dict create c0 $top c1 $bottom] $note
 }
 proc tgate {name a b en enb {note {}}} {
     dev tgate $name {} [dict create a $a b $b en $en enb $enb vdd vdd vss vss] $note
@@ -140,7 +142,8 @@ pmos MN4 4u 4u 1 yn vbpd n4s
 rhigh RN4 1e-6 66.6e-6 nps n4s
 pmos MN5 4u 2u 1 xn yn n5s
 rhigh RN5 1e-6 20e-6 vdd n5s
-mim CY3 12u yn vdd
+mim CY3A {12u 22u} yn vdd "3.7 times CY1, so the narrow copy stays well below the s-side copy in bandwidth"
+mim CY3B {12u 22u} yn vdd
 dev rswitch XSN {} {vdd vdd vss vss on rng onb rngb ns nns ps nps y yn}
 
 # Return path and memory
