@@ -496,8 +496,8 @@ table.
      - serious
      - Comes in later work: vmn from a replica of the return path, a strong
        preset switched on only while it acts, and a hold loop of about
-       10 uS. The memory gate gets no power-down pull, because its leakage
-       budget at 100 C is tens of femtoamperes.
+       10 uS. The memory gate gets no power-down pull, because each wake
+       stores it anew and a pull would only add junction leakage to it.
      - wake_*_diff_mismatch and offset_* over 10 samples.
    * - T2
      - In a stepped release that frees s while r is cut from n, r reaches a

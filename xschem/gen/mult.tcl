@@ -166,8 +166,8 @@ tgate XKR k r hold holdb "memory diode-connected in hold"
 tgate XKV k vmn holdb hold "preset at the replica out of hold"
 
 # Pull every bias node to its rail in power-down
-# g gets no pull, because its leakage budget at 100 C is tens of femtoamperes, and the
-# signal path gets none either.
+# g gets no pull, because each wake stores it anew and a pull would only add junction
+# leakage to it. The signal path gets none either.
 group 3400 0 "Power-down pulls to vss"
 nmos MPDIB 0.5u 0.5u 1 ib pd vss "pulls ib to vss, small for leakage and load"
 nmos MPDVBN2 0.5u 0.5u 1 vbn2 pd vss "pulls vbn2"

@@ -44,7 +44,7 @@ You wake the filter by raising en with the 10 MHz clock running. The sequencer r
 | az | with hold | after 30 cycles and 20 cycles of bias_ok |
 | ready | 5 cycles after hold falls | with en or on a range change |
 
-You power the filter down by lowering en. pd_n falls, and the pd level shifter cuts the reference in the bias block and pulls every bias node of the bias block, the OTAs and the multipliers to its rail through small switches, so no node of the core is left to discharge slowly. The memory gates get no switch, because their leakage budget at 100 C is tens of femtoamperes, and each wake stores them anew.
+You power the filter down by lowering en. pd_n falls, and the pd level shifter cuts the reference in the bias block and pulls every bias node of the bias block, the OTAs and the multipliers to its rail through small switches, so no node of the core is left to discharge slowly. The memory gates get no switch of their own, and each wake or range change stores them anew. Their junction leakage rises steeply with temperature, so near 100 C the stored levels drift while ready is high, and under mismatch the output's DC level moves with them.
 
 ## Results
 

@@ -57,7 +57,7 @@ Load each output with the ADC's input of 2 pF per side, as the benches do. A hea
 
 ### Wake-up
 
-Raise en with the clock running. After en is synchronized (two cycles), the sequencer raises pd_n, hold and az together. In hold each multiplier shorts its follower to the capacitor node, its return-current memory is connected as a diode and stores the DC error of the return path, and every biquad resistor gets a switched copy of a third of its value in parallel, so the outputs settle to the filter's DC point with a time constant of about 0.4 us. After 30 cycles, and once bias_ok has been high for 20 of them, az falls and the memories hold their gate charge. hold falls one cycle later, and ready rises 5 cycles after that. With a 10 MHz clock ready rises 3.9 us after en.
+Raise en with the clock running. After en is synchronized (two cycles), the sequencer raises pd_n, hold and az together. In hold each multiplier shorts its follower to the capacitor node, its return-current memory is connected as a diode and stores the DC error of the return path, and every biquad resistor gets a switched copy of a third of its value in parallel, so the outputs settle to the filter's DC point with a time constant of about 0.4 us. After 30 cycles, and once bias_ok has been high for 20 of them, az falls and the memories hold their gate charge. hold falls one cycle later, and ready rises 5 cycles after that. With a 10 MHz clock ready rises 3.9 us after en. The memories' junction leakage rises steeply with temperature, so near 100 C the stored levels drift while ready is high, and under mismatch the output's DC level moves with them.
 
 ```
 clk     _|~|_|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_|~|_ ... _|~|_|~|_
