@@ -18,7 +18,7 @@ xrdc rdc 0 vss rppd w=0.5u l=622u m=1 b=0
 
 .control
 set num_threads=1
-optran 0 0 0 200n 40u 0
+optran 0 0 0 50n 40u 0
 
 * Compare the lone resistor with 4kTR at 10 kHz
 op

@@ -7,9 +7,10 @@
 
 .param vddlon=1 iref=0
 
-* A resistor of 1 TOhm from every node to ground keeps the nearly floating iref node solvable.
-* Without it the run stopped at slow with "timestep too small" at iref. It draws 3.6 pA at most.
-.options rshunt=1e12
+* A resistor of 100 GOhm from every node to ground keeps the nearly floating iref node solvable.
+* Without it the run stopped at slow with "timestep too small" at iref, and with 1 TOhm it stopped
+* at the pd level shifter. It draws 36 pA at most.
+.options rshunt=1e11
 
 * Burst clock of 42 cycles from just before en, stopped soon after ready
 vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)

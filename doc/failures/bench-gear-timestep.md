@@ -15,3 +15,5 @@ The cause of the stops in the clocked benches inside ngspice and the PSP models 
 The wake with iref absent still stopped at slow with "timestep too small" at the iref node, 0.87 us into the run with trapezoidal integration and 0.40 us with gear (then at a level shifter's input). With iref absent that node is held only by 10 MOhm, 1 pF and transistors in weak inversion. A resistor of 1 TOhm from every node to ground (`.options rshunt=1e12`), which draws 3.6 pA at most, let the run at slow reach its end with ready low. The same run with gmin raised to 1e-11 stopped as before. The wake_noiref bench sets it.
 
 With the extracted multipliers, the narrow-range wake at fast stopped the same way 0.75 us into the run, at the pd level shifter, on a clock edge with its breakpoints ahead of it, and with rshunt set it stopped at the same time. Gear integration got through at typ, slow and fast, and so did trapezoidal integration with trtol=1 at fast. The wake_narrow bench now integrates by gear, which took 761 s and 778 s at typ and slow against about 375 s with trapezoidal integration.
+
+With the narrow copy's compensation grown to 0.80 pF (commit 4dab8ae), the CI run of commit 0cb7f80 stopped the wake with iref absent at slow again, 0.88 us into the run at xdut.xcore.xlspd.inb, with rshunt at 1 TOhm. In single runs at slow, gear stopped at 1.6 us at iref and a maximum step of 0.2 us stopped where the CI run did. Trapezoidal integration with trtol=1 reached the end in 613 s, and rshunt at 100 GOhm in 356 s, where the CI run of commit 698087c took 323 s at most. wake_noiref now sets rshunt to 100 GOhm, which draws 36 pA at most, and ready stayed low at typ, slow and fast (largest ready 0.030 V, 0.020 V and 0.045 V).
