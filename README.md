@@ -48,7 +48,7 @@ You power the filter down by lowering en. pd_n falls, and the pd level shifter c
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability, headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but two, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability bench runs the same extraction under the name of its probe variant, with its loops cut at devices found by their nets and the couplings under 0.5 fF moved to ground (Source "extracted mult (probe variant), other cells schematic"). The headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ The picture is drawn from the GDS by `doc/mult_layout.tcl` (`make picture`).
 
 The specification asks for a script of the project's own that measures LU.b and the wide-line spacing. That script is not written. The sign-off's DRC runs the kit's deck, which holds both rules, on the drawn multiplier, and the project does not repeat a check that the sign-off makes.
 
-The layout key of the multiplier is set in `signoff/matkap.toml`, so the filter benches simulate the four multipliers as Magic extracts them (capacitance only, about 2,400 parasitic capacitors each), without the schematic's wire-load estimates, and the filter's sign-off also runs DRC and LVS on the drawn multiplier. Two benches run the multiplier's schematic instead, under the name of its probe variant, which the sign-off does not replace: the stability bench, which breaks the multiplier's inner loops at named devices, and the headroom bench, which reads VDS and VDSsat of named devices. The extraction numbers its devices anew, so neither can run on it. In single runs of `signoff sim` at typical on this machine, the ac bench took 88 s with the extracted multipliers and 55 s with the schematic.
+The layout key of the multiplier is set in `signoff/matkap.toml`, so the filter benches simulate the four multipliers as Magic extracts them (capacitance only, about 2,400 parasitic capacitors each), without the schematic's wire-load estimates, and the filter's sign-off also runs DRC and LVS on the drawn multiplier. The stability bench runs a probe variant of the same extraction, which `make probes` writes from the netlist of `signoff extract`. It finds each device to cut by its nets (the gate of MN5 is the one on yn whose drain is on xn) and moves every coupling under 0.5 fF to ground at both of its nets, so each net keeps its total capacitance, because the 1,872 small couplings made each sweep eight times slower. The headroom bench reads VDS and VDSsat of named devices, and the mult_noise bench the memory's transconductance, so both run the multiplier's schematic under the name of its probe variant, which the sign-off does not replace. In single runs of `signoff sim` at typical on this machine, the ac bench took 88 s with the extracted multipliers and 55 s with the schematic.
 
 ## Crossings
 

@@ -79,7 +79,7 @@ Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, an
 
 ## Performance
 
-The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench but three the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads. The stability, headroom and mult_noise benches name the multiplier's devices and run its schematic. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
+The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 698087c (`.ci/run` on a clean clone with an empty HOME, 2026-12-25). In every bench the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads, except in the headroom and mult_noise benches, which name the multiplier's devices and run its schematic. The stability bench cuts its loops in the extraction, with the couplings under 0.5 fF moved to ground. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
