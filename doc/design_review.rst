@@ -178,8 +178,14 @@ table.
    * - M3
      - Drawn, the narrow copy loop sits near the s-side one, and the loop
        through the summing nodes peaks at +8.8 dB, ringing at 1.6 MHz.
-     - CY3 grows to 0.80 pF in two units.
+     - The narrow copy's bandwidth is set well below the s-side copy's, with
+       CY3 and CY1 as in M4.
      - ``stability`` on the drawn extraction, mult_pm.
+   * - M4
+     - With CY3 of 0.80 pF the narrow copy lags at 5 kHz: cutoff ratio
+       0.096995 under mismatch at ff, 3.0 V, 100 C.
+     - CY1 falls to 54 fF, CY3 to 0.41 pF.
+     - ratio_mismatch_hot_low_supply, ``stability``.
 
 .. list-table:: Review of the first cut
    :header-rows: 1

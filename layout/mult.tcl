@@ -714,10 +714,10 @@ rect metal5 148.2 2.0 149.8 [expr {$ycap + $cap_pitch_y + 1.0}]
 stack 149.0 2.0 metal1 metal5
 
 # Place the compensation capacitors at ys, yw and yn, over vdd, in a column to the right.
-# yn takes two units 22 um long, because the generator stops at 30 um.
+# ys takes 12 um by 3 um, yn two units 12 um and 11 um long.
 set xcomp 194.6
-set compensation {ys cyys 10.0 12 212.0 97.0 yw cyyw 26.0 12 208.0 92.5
-    yn cyyn0 46.0 22 204.0 88.0 yn cyyn1 71.0 22 204.0 88.0}
+set compensation {ys cyys 10.0 3 212.0 97.0 yw cyyw 26.0 12 208.0 92.5
+    yn cyyn0 46.0 12 204.0 88.0 yn cyyn1 66.5 11 204.0 88.0}
 foreach {net name y length riser level} $compensation {
     device $name cap_cmim [expr {$xcomp - 6.6}] [expr {$y - $length / 2.0 - 0.6}] w 12 l $length
     rect metal6 [expr {$xcomp + 5.0}] [expr {$y - 1.0}] [expr {$riser + 1.0}] [expr {$y + 1.0}]

@@ -119,7 +119,7 @@ pmos MF4 4u 4u 1 ys vbpd f4s
 rhigh RF4 1e-6 66.6e-6 vdd f4s
 pmos MF5 4u 2u 1 xs ys f5s {} "narrow: its VSG keeps ys and yn low enough for MF4, MN4 at the peaks"
 rhigh RF5 1e-6 20e-6 vdd f5s
-mim CY1 12u ys vdd
+mim CY1 {12u 3u} ys vdd "54 fF, so the s-side copy runs well above the narrow copy in bandwidth, which damps the loop through the summing nodes"
 
 group 1500 0 "Copy follower, wide range"
 pmos MW1 20u 1u 2 zw a xw xw
@@ -142,8 +142,8 @@ pmos MN4 4u 4u 1 yn vbpd n4s
 rhigh RN4 1e-6 66.6e-6 nps n4s
 pmos MN5 4u 2u 1 xn yn n5s
 rhigh RN5 1e-6 20e-6 vdd n5s
-mim CY3A {12u 22u} yn vdd "3.7 times CY1, so the narrow copy stays well below the s-side copy in bandwidth"
-mim CY3B {12u 22u} yn vdd
+mim CY3A {12u 12u} yn vdd "with CY3B 0.41 pF, 7.5 times CY1: the narrow copy stays well below the s-side copy in bandwidth, and CY3 is no larger, because the copy's lag at 5 kHz grows with it"
+mim CY3B {12u 11u} yn vdd
 dev rswitch XSN {} {vdd vdd vss vss on rng onb rngb ns nns ps nps y yn}
 
 # Return path and memory
