@@ -5,7 +5,9 @@
 .include $ROOT/spice/matkap.spice
 .include $ROOT/benches/fixtures/top.sp
 
-.param vddlon=1 iref=10u
+* The reference current rises with the supplies: with it there from the start, the run stopped
+* at slow with "timestep too small" 25 ns into the supply ramp at iref
+.param vddlon=1 iref=10u irefrise=1
 
 * Cutoffs, biquad RQ and Ceq of each range, and the 10 MHz clock period
 .param fwide=50k fnarrow=5k rq=240k ceqwide=10p ceqnarrow=100p tclk=100n

@@ -5,7 +5,7 @@
 .include $ROOT/spice/matkap.spice
 .include $ROOT/benches/fixtures/top.sp
 
-.param vddlon=1 iref=10u
+.param vddlon=1 iref=10u irefrise=0
 
 * The clock keeps running through power-down, so the clock gate is exercised
 * With vddl absent the clock and its breakpoints start after the run. The clock is flat at 0 V

@@ -5,7 +5,9 @@
 .include $ROOT/spice/matkap.spice
 .include $ROOT/benches/fixtures/top.sp
 
-.param vddlon=1 iref=10u
+* The reference current rises with the supplies: with it there from the start, the run stopped
+* at slow with "timestep too small" 25 ns into the supply ramp at iref
+.param vddlon=1 iref=10u irefrise=1
 
 * Integrate by gear: with the extracted multipliers, trapezoidal integration stopped at fast with
 * "timestep too small" at the pd level shifter 0.75 us into the run, on a clock edge.

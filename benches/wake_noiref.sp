@@ -5,7 +5,7 @@
 .include $ROOT/spice/matkap.spice
 .include $ROOT/benches/fixtures/top.sp
 
-.param vddlon=1 iref=0
+.param vddlon=1 iref=0 irefrise=0
 
 * A resistor of 100 GOhm from every node to ground keeps the nearly floating iref node solvable.
 * Without it the run stopped at slow with "timestep too small" at iref, and with 1 TOhm it stopped

@@ -5,7 +5,7 @@
 .include $ROOT/spice/matkap.spice
 .include $ROOT/benches/fixtures/top.sp
 
-.param vddlon=1 iref=10u
+.param vddlon=1 iref=10u irefrise=0
 
 * Burst clock of 42 cycles from just before en, stopped soon after ready
 vclk clksrc 0 pulse(0 {vddl} 0.2u 1n 1n 49n 100n 42)
