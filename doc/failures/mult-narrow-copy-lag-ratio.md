@@ -22,6 +22,6 @@ CY3 had grown to damp the loop through the summing nodes, whose ringing rises wh
 
 CY1 leaves the ratio where it was but damps the ringing, because the s-side copy then runs further above the narrow one. CY3 moves both, in opposite directions, so no capacitor gives the ratio of 0.22 pF with the damping of 0.80 pF.
 
-Fix: CY1 falls to one MIM of 12 um by 3 um (54 fF) and CY3 to two of 12 um by 12 um and 12 um by 11 um (0.41 pF). The layout draws them in the same compensation column.
+Fix: CY1 falls to one MIM of 12 um by 3 um (54 fF) and CY3 to two of 12 um by 12 um and 12 um by 11 um (0.41 pF). The layout draws them in the same compensation column. In the CI run of commit 2a72d92, ratio_mismatch_hot_low_supply read 0.09772 to 0.09936 over 20 samples and ratio_mismatch 0.09823 to 0.09997, and the multiplier's sign-off read ceq_ratio 0.10012 to 0.10244. The price is damping: the loop through the summing nodes of the second integrator, narrow range, still has no unity crossing, but its largest gain is -4.2, -2.5 and -8.5 dB at typ, slow and fast (that run's stability logs, cut at 30 minutes after the narrow pass), against -7.5, -5.1 and -12.0 dB with CY3 of 0.80 pF.
 
 Tried and not kept, in the scratch .ac on the schematic: MN1 twice as wide, or MN2 twice as wide with half of RN2, in the narrow copy, after which the current through the narrow R1 fell to about a quarter of its value at 5 kHz (not traced further); and twice the follower amplifier's tail in the narrow range, which cuts the largest term of the loss angle, the follower's lag of a behind p, from 1.91 to 1.01 degrees, but was not taken further, because the loop through the summing nodes has the follower's transconductance as its gain (design review, M1).
