@@ -95,7 +95,7 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | offset_wide | <= 10 | mV | 0.7392 to 7.054 (10 samples) |  |  | extracted mult, other cells schematic |
 | offset_narrow | <= 10 | mV | 0.06089 to 5.401 (10 samples) |  |  | extracted mult, other cells schematic |
 
-Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In that CI run three benches gave no figure, so their rows read "not measured" above: wake_narrow and function stopped at slow with "timestep too small" (at iref 25 ns into the supply ramp, and at xdut.xcore.xlspd.inb 0.61 us into the run), and the stability bench had not finished after 30 minutes at any corner. Commit aafd278 ramps the reference current with the supplies in those two benches and gives the stability bench 60 minutes. Single runs of `signoff sim` at slow then reached their end (function_pass -0.099 dB, function_stop -43.1 dB, wake_narrow_diff 8.8e-05 mV), and in the CI run of aafd278, which had not ended when this was written, wake_narrow gave ready at 3.90 us and diff_mv of 7.7e-05, 8.8e-05 and 1.7e-04 mV at typ, slow and fast, and function_pass -0.022, -0.099 and -0.016 dB and function_stop -40.0, -43.1 and -36.4 dB at typ, slow and fast. The stability logs of the run of 2a72d92, cut at 30 minutes after the wide and narrow passes, show the loop through the multipliers at the summing nodes without a unity crossing, its largest gain -4.2, -2.5 and -8.5 dB at typ, slow and fast (second integrator, narrow range), the narrow copy loops at 62.4 degrees or more and the s-side copy loops at 62.5 degrees or more; the hold pass and mult_pm itself were not printed. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_hot_low_supply takes the cutoff ratio under mismatch at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most; it is a row of the project's own, beside the specification's ratio_mismatch at typical.
+Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In that CI run three benches gave no figure, so their rows read "not measured" above: wake_narrow and function stopped at slow with "timestep too small" (at iref 25 ns into the supply ramp, and at xdut.xcore.xlspd.inb 0.61 us into the run), and the stability bench had not finished after 30 minutes at any corner. Commit aafd278 ramps the reference current with the supplies in those two benches and gives the stability bench 60 minutes. Single runs of `signoff sim` at slow then reached their end (function_pass -0.099 dB, function_stop -43.1 dB, wake_narrow_diff 8.8e-05 mV), and in the CI run of aafd278, which had not ended when this was written, wake_narrow gave ready at 3.90 us and diff_mv of 7.7e-05, 8.8e-05 and 1.7e-04 mV at typ, slow and fast, and function_pass -0.022, -0.099 and -0.016 dB and function_stop -40.0, -43.1 and -36.4 dB at typ, slow and fast. The stability logs of the run of 2a72d92, cut at 30 minutes after the wide and narrow passes, show the loop through the multipliers at the summing nodes without a unity crossing, its largest gain -4.2, -2.5 and -8.5 dB at typ, slow and fast (second integrator, narrow range), the narrow copy loops at 62.4 degrees or more and the s-side copy loops at 62.5 degrees or more; the hold pass and mult_pm itself were not printed there. In the CI run of aafd278 the stability bench ended at typ with mult_pm 63.4 degrees (the s-side copy), the narrow copy at 63.9, the follower at 84.5, ota_dm_pm 74.0, ota_cm_pm 60.4 and ota_crossover_mhz 13.3; slow and fast were still in their hold pass when this was written. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_hot_low_supply takes the cutoff ratio under mismatch at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most; it is a row of the project's own, beside the specification's ratio_mismatch at typical.
 
 ### Simulation cost
 
