@@ -10,3 +10,5 @@ Cause: two separate ones, each seen in single runs at typical.
 Fix: `make probes` writes the drawn multiplier's probe variant from the netlist of `signoff extract`, finds each cut device by its nets, and moves every coupling under 0.5 fF to vss at both ends, so each net keeps its total capacitance. With the old layout at typical the narrow copy loop of the first integrator read 61.08 degrees so lumped and 61.23 degrees with every coupling. The wide and hold passes share one operating point by Newton from nodesets. The narrow pass loads the nodesets but solves every analysis by its own 40 us pseudo-transient, about 27 s a run. A run of the bench took 18 minutes at each corner, against 4 minutes on the schematic.
 
 The memory stays in its preset state (az high) as before. On the schematic, holding each memory gate at the level that a hold stored, with az low, moved the narrow copy loop's margin from 69.80 to 69.79 degrees.
+
+In the CI run of commit 2a72d92 the bench had not finished after its 30 minutes at any corner: at typ its log held 25 of its 36 loops, so it was in the hold pass. The runs of the same bench in earlier CI runs had taken about 19 minutes, and every run of that CI took about twice as long as before. The bench now has 60 minutes (`minutes` in `signoff/matkap.toml`); in the CI run of commit aafd278 it ended at typ with every loop printed.
