@@ -186,6 +186,11 @@ table.
        0.096995 under mismatch at ff, 3.0 V, 100 C.
      - CY1 falls to 54 fF, CY3 to 0.41 pF.
      - ratio_mismatch_hot_low_supply, ``stability``.
+   * - M5
+     - At 5 kHz the fold sinks MA5, MA6 carry 7 times the pairs' current;
+       their mismatch steered one follower 0.1 V off balance, ratio 0.0967.
+     - MA5, MA6 of 32 by 4 um, split A B B A.
+     - ratio_mismatch_60, ratio_mismatch_hot_low_supply (60 samples).
 
 .. list-table:: Review of the first cut
    :header-rows: 1

@@ -277,6 +277,8 @@ puts "mult: placing the transistors"
 # in a p row, and well NET starts an n-well on NET.
 # The copy followers (MF1, MW1, MN1) and their sinks (MF2, MW2, MN2) are split in halves and placed
 # N W F F W N about one centre. Each follower has a well of its own, because its body is its source.
+# The fold sinks MA5 and MA6 are split in halves and placed A B B A, because their match sets the
+# follower amplifier's offset in the 5 kHz range.
 # The memory device MM sits with the return path, beside MC, MS and the switches at r and k.
 # The power-down pulls sit at the right ends of the n bias row and the p bias row, clear of the matched groups.
 set rows {
@@ -381,8 +383,11 @@ set rows {
         {MA13 8 2 2 fp dref vss}
         {MA14 8 2 2 fm dref vss}
         {tap}
-        {MA5 10 2 2 fp vbn2 vss}
-        {MA6 10 2 2 fm vbn2 vss}
+        {MA5a 8 4 2 fp vbn2 vss}
+        {MA6a 8 4 2 fm vbn2 vss}
+        {tap}
+        {MA6b 8 4 2 fm vbn2 vss}
+        {MA5b 8 4 2 fp vbn2 vss}
         {MA7 12 1 2 gp vbca fp}
         {MA8 12 1 2 s vbca fm}
         {tap}

@@ -96,8 +96,8 @@ pmos MA1 40u 2u 4 fp p t1 t1
 pmos MA2 40u 2u 4 fm a t1 t1
 pmos MA3 40u 2u 4 fp ref t2 t2
 pmos MA4 40u 2u 4 fm ns t2 t2
-nmos MA5 20u 2u 2 fp vbn2 vss
-nmos MA6 20u 2u 2 fm vbn2 vss
+nmos MA5 32u 4u 4 fp vbn2 vss "in the 5 kHz range these sinks carry 7 times the pair's current, so their mismatch sets its offset"
+nmos MA6 32u 4u 4 fm vbn2 vss "long and wide for matching, at about the current density of MB4"
 nmos MA13 16u 2u 2 fp dref vss "follows the tail, so the load current stays in both ranges"
 nmos MA14 16u 2u 2 fm dref vss
 nmos MA7 24u 1u 2 gp vbca fp

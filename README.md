@@ -150,7 +150,7 @@ Four faults are planted as `[[fault]]` entries, each a patch in `tests/cases/` w
 
 ## Layout of the multiplier
 
-`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. The twelve power-down switches sit at the right ends of the NMOS and PMOS bias rows, with taps of their own. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
+`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre, and the follower amplifier's fold sinks MA5 and MA6 into halves in the order A B B A. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. The twelve power-down switches sit at the right ends of the NMOS and PMOS bias rows, with taps of their own. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
 
 ![Multiplier layout](doc/mult_layout.png)
 
