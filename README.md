@@ -48,36 +48,36 @@ You power the filter down by lowering en. pd_n falls, and the pd level shifter c
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit 2a72d92 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench but two, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability bench runs the same extraction under the name of its probe variant, with its loops cut at devices found by their nets and the couplings under 0.5 fF moved to ground (Source "extracted mult (probe variant), other cells schematic"). The headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit d4904f5 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench but two, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability bench runs the same extraction under the name of its probe variant, with its loops cut at devices found by their nets and the couplings under 0.5 fF moved to ground (Source "extracted mult (probe variant), other cells schematic"). The headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| ratio | >= 0.097, <= 0.103 |  | 0.09921 | 0.09935 | 0.0991 | extracted mult, other cells schematic |
-| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09823 to 0.09997 (20 samples) |  |  | extracted mult, other cells schematic |
-| cutoff_wide | >= 32500, <= 67500 | Hz | 5.041e+04 | 4.212e+04 | 6.057e+04 | extracted mult, other cells schematic |
-| cutoff_narrow | >= 3250, <= 6750 | Hz | 5001 | 4184 | 6002 | extracted mult, other cells schematic |
-| q_wide | >= 0.6, <= 0.85 |  | 0.7252 | 0.7294 | 0.7146 | extracted mult, other cells schematic |
-| q_narrow | >= 0.6, <= 0.85 |  | 0.696 | 0.7046 | 0.6702 | extracted mult, other cells schematic |
-| thd_wide | <= -50 | dBc | -103 | -93.83 | -108.5 | extracted mult, other cells schematic |
-| thd_narrow | <= -50 | dBc | -94.3 | -78.06 | -101.7 | extracted mult, other cells schematic |
+| ratio | >= 0.097, <= 0.103 |  | 0.0992 | 0.09934 | 0.09911 | extracted mult, other cells schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09843 to 0.1002 (20 samples) |  |  | extracted mult, other cells schematic |
+| cutoff_wide | >= 32500, <= 67500 | Hz | 5.039e+04 | 4.21e+04 | 6.055e+04 | extracted mult, other cells schematic |
+| cutoff_narrow | >= 3250, <= 6750 | Hz | 4999 | 4182 | 6000 | extracted mult, other cells schematic |
+| q_wide | >= 0.6, <= 0.85 |  | 0.7253 | 0.7295 | 0.7147 | extracted mult, other cells schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6962 | 0.7047 | 0.6704 | extracted mult, other cells schematic |
+| thd_wide | <= -50 | dBc | -103 | -93.82 | -108.5 | extracted mult, other cells schematic |
+| thd_narrow | <= -50 | dBc | -94.36 | -78.03 | -102 | extracted mult, other cells schematic |
 | wake_wide_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_wide_diff | <= 2 | mV | 0.0001031 | 0.0001008 | 5.182e-05 | extracted mult, other cells schematic |
-| wake_wide_cm | <= 20 | mV | 0.002689 | 0.0244 | 0.001918 | extracted mult, other cells schematic |
-| wake_narrow_ready | <= 5 | us |  |  |  | not measured |
-| wake_narrow_diff | <= 2 | mV |  |  |  | not measured |
-| wake_narrow_cm | <= 20 | mV |  |  |  | not measured |
-| active_current | <= 1.1 | mA | 0.7311 |  |  | extracted mult, other cells schematic |
-| powerdown_current | <= 2 | uA |  |  | 1.329 | extracted mult, other cells schematic |
-| function_pass_typ | >= -1, <= 1 | dB | -0.02215 |  |  | extracted mult, other cells schematic |
-| function_stop_typ | <= -30 | dB | -39.97 |  |  | extracted mult, other cells schematic |
-| function_pass | >= -1, <= 1 | dB |  |  |  | not measured |
-| function_stop | <= -30 | dB |  |  |  | not measured |
-| ota_dm_pm | >= 45 | deg |  |  |  | not measured |
-| ota_cm_pm | >= 45 | deg |  |  |  | not measured |
-| mult_pm | >= 45 | deg |  |  |  | not measured |
-| noise | <= 250 (stretch) | uV | 916.7 | 951.8 | 916.4 | extracted mult, other cells schematic |
-| model_cutoff_wide | <= 3 | % | 0.326 | 0.249 | 0.455 | model against extracted mult, other cells schematic |
-| model_cutoff_narrow | <= 3 | % | 0.117 | 0.08 | 0.238 | model against extracted mult, other cells schematic |
+| wake_wide_diff | <= 2 | mV | 3.922e-05 | 0.0001425 | 8.433e-05 | extracted mult, other cells schematic |
+| wake_wide_cm | <= 20 | mV | 0.002891 | 0.02493 | 0.00198 | extracted mult, other cells schematic |
+| wake_narrow_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
+| wake_narrow_diff | <= 2 | mV | 0.0001276 | 6.972e-05 | 0.0001127 | extracted mult, other cells schematic |
+| wake_narrow_cm | <= 20 | mV | 0.0348 | 0.03425 | 0.04323 | extracted mult, other cells schematic |
+| active_current | <= 1.1 | mA | 0.7309 |  |  | extracted mult, other cells schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.328 | extracted mult, other cells schematic |
+| function_pass_typ | >= -1, <= 1 | dB | -0.02214 |  |  | extracted mult, other cells schematic |
+| function_stop_typ | <= -30 | dB | -39.98 |  |  | extracted mult, other cells schematic |
+| function_pass | >= -1, <= 1 | dB | -0.02214 | -0.1005 | -0.0158 | extracted mult, other cells schematic |
+| function_stop | <= -30 | dB | -39.98 | -43.13 | -36.36 | extracted mult, other cells schematic |
+| ota_dm_pm | >= 45 | deg | 73.9 | 78.25 | 68.54 | extracted mult (probe variant), other cells schematic |
+| ota_cm_pm | >= 45 | deg | 60.38 | 64.17 | 55.02 | extracted mult (probe variant), other cells schematic |
+| mult_pm | >= 45 | deg | 63.16 | 65.83 | 62.33 | extracted mult (probe variant), other cells schematic |
+| noise | <= 250 (stretch) | uV | 916.7 | 951.7 | 916.4 | extracted mult, other cells schematic |
+| model_cutoff_wide | <= 3 | % | 0.324 | 0.249 | 0.456 | model against extracted mult, other cells schematic |
+| model_cutoff_narrow | <= 3 | % | 0.118 | 0.082 | 0.249 | model against extracted mult, other cells schematic |
 | logic_failures | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | logic_unknowns | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | flow_violations | <= 0 |  | 0 |  |  | routed sequencer, OpenROAD |
@@ -85,21 +85,22 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | flow_hold_slow | >= 0 | ns | 0.4243 |  |  | routed sequencer, OpenROAD |
 | flow_setup_fast | >= 0 | ns | 9.526 |  |  | routed sequencer, OpenROAD |
 | flow_hold_fast | >= 0 | ns | 0.1452 |  |  | routed sequencer, OpenROAD |
-| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09772 to 0.09936 (20 samples) | extracted mult, other cells schematic |
-| memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.138 | schematic (multiplier's probe variant) |
+| ratio_mismatch_60 | >= 0.097, <= 0.103 |  | 0.09842 to 0.1003 (60 samples) |  |  | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
+| memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.139 | schematic (multiplier's probe variant) |
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
-| headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
-| headroom_narrow | >= 0.2 | V | 0.2487 | 0.2426 | 0.2132 | schematic (multiplier's probe variant) |
-| wake_wide_diff_mismatch | <= 2 | mV | 0.1108 to 3.807 (10 samples) |  |  | extracted mult, other cells schematic |
-| wake_narrow_diff_mismatch | <= 2 | mV | 3.285 to 41.71 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_wide | <= 10 | mV | 0.7392 to 7.054 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_narrow | <= 10 | mV | 0.06089 to 5.401 (10 samples) |  |  | extracted mult, other cells schematic |
+| headroom_wide | >= 0.2 | V | 0.2461 | 0.2279 | 0.208 | schematic (multiplier's probe variant) |
+| headroom_narrow | >= 0.2 | V | 0.2419 | 0.2426 | 0.2131 | schematic (multiplier's probe variant) |
+| wake_wide_diff_mismatch | <= 2 | mV | 0.3488 to 3.876 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_narrow_diff_mismatch | <= 2 | mV | 2.864 to 21.83 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_wide | <= 10 | mV | 0.7806 to 7.847 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_narrow | <= 10 | mV | 0.7839 to 7.221 (10 samples) |  |  | extracted mult, other cells schematic |
 
-Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In that CI run three benches gave no figure, so their rows read "not measured" above: wake_narrow and function stopped at slow with "timestep too small" (at iref 25 ns into the supply ramp, and at xdut.xcore.xlspd.inb 0.61 us into the run), and the stability bench had not finished after 30 minutes at any corner. Commit aafd278 ramps the reference current with the supplies in those two benches and gives the stability bench 60 minutes. Single runs of `signoff sim` at slow then reached their end (function_pass -0.099 dB, function_stop -43.1 dB, wake_narrow_diff 8.8e-05 mV), and in the CI run of aafd278, which had not ended when this was written, wake_narrow gave ready at 3.90 us and diff_mv of 7.7e-05, 8.8e-05 and 1.7e-04 mV at typ, slow and fast, and function_pass -0.022, -0.099 and -0.016 dB and function_stop -40.0, -43.1 and -36.4 dB at typ, slow and fast. The stability logs of the run of 2a72d92, cut at 30 minutes after the wide and narrow passes, show the loop through the multipliers at the summing nodes without a unity crossing, its largest gain -4.2, -2.5 and -8.5 dB at typ, slow and fast (second integrator, narrow range), the narrow copy loops at 62.4 degrees or more and the s-side copy loops at 62.5 degrees or more; the hold pass and mult_pm itself were not printed there. In the CI run of aafd278 the stability bench ended at typ with mult_pm 63.4 degrees (the s-side copy), the narrow copy at 63.9, the follower at 84.5, ota_dm_pm 74.0, ota_cm_pm 60.4 and ota_crossover_mhz 13.3; slow and fast were still in their hold pass when this was written. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_hot_low_supply takes the cutoff ratio under mismatch at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most; it is a row of the project's own, beside the specification's ratio_mismatch at typical.
+Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the stability bench of that run, mult_pm, the least margin of the multipliers' inner loops, is 63.2, 65.8 and 62.3 degrees at typ, slow and fast (the s-side copy follower), with the narrow copy at 62.7 degrees or more and the follower at 84.0 degrees or more, and the loop through the multipliers at the summing nodes has no unity crossing: its largest gain is -4.36, -2.54 and -8.60 dB at typ, slow and fast (second integrator, narrow range). The OTAs cross unity at 12.5 MHz to 13.3 MHz. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_60 and ratio_mismatch_hot_low_supply are rows of the project's own beside the specification's ratio_mismatch: the first takes 60 mismatch samples at typical instead of 20, the second the same 60 samples at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most.
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit 2a72d92 on this machine's 8 cores they were 4743 s and 576.4 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (89.9 run-minutes for its 3 runs, each stopped at the time-out of 30 minutes), and the 20 mismatch samples of ratio_mismatch_hot_low_supply at ff, 3.0 V, 100 C (162.7 run-minutes for the ac bench's 43 runs). The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 576.4 CPU-minutes would take about 288 minutes, well over the limit.
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit d4904f5 on this machine's 8 cores they were 2984 s and 374.7 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the ac bench, whose 123 runs (181.8 run-minutes) hold 60 mismatch samples at typical and 60 at ff, 3.0 V, 100 C for the rows ratio_mismatch_60 and ratio_mismatch_hot_low_supply, and the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (44.0 run-minutes for its 3 runs). The time of the same run differs from one CI run to the next on this machine: the run of commit 2a72d92 took 259 s for its longest ac run, this one 105 s. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 374.7 CPU-minutes would take about 187 minutes, well over the limit.
 
 Each lever below was timed by single runs of `signoff sim` before it was adopted, and the bench printed the same figures within the tolerance given in its commit message.
 
@@ -111,28 +112,28 @@ Each lever below was timed by single runs of `signoff sim` before it was adopted
 
 These were tried and not adopted, each with its failure note: six faster operating points for the ac bench (a 100 ns step, a supply ramp, a 20 us pseudo-transient, the drift check first with a 2.5 us pseudo-transient after it, nodesets on all 981 nets with the extracted multiplier's nets taken from `signoff extract`, and a drift check run by uic from the sweep's own point), a truncation tolerance of 20, breakpoints ahead of rising clock edges only and KLU in the wake benches, and the pulls held on while bias_ok is low in wake_noiref, whose run time turned out to be its clock burst. thd_narrow now takes a 50 ns pseudo-transient step, because 200 ns stopped at fast once the pulls were added. The 56 transistors of the power-down pulls add to every bench. The next lever is the multiplier drawn compact. Its extraction holds 135 transistors and about 2,400 capacitors against 80 transistors in its schematic, and before the pulls an ac run at typical took 88 s extracted and 55 s on the schematic.
 
-The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit 2a72d92, 8 runs at a time, one ngspice thread each (total 552 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit d4904f5, 8 runs at a time, one ngspice thread each (total 364 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
 
 | Bench | Runs | Sum of run times | Longest run | Target |
 |---|---|---|---|---|
-| ac | 43 | 162.7 min | 259 s | 28 min |
-| stability | 3 | 89.9 min | 1800 s | 10 min |
-| function | 3 | 54.8 min | 1624 s | 26 min |
-| wake_wide | 3 | 39.0 min | 810 s | 11 min |
-| wake_narrow | 3 | 36.0 min | 1111 s | 16 min |
-| wake_noiref | 3 | 33.1 min | 708 s | 9 min |
-| settle_narrow | 10 | 31.9 min | 207 s | 9 min |
-| settle_wide | 10 | 30.7 min | 199 s | 9 min |
-| powerdown | 1 | 20.7 min | 1241 s | 6 min |
-| model | 3 | 13.2 min | 290 s | 5 min |
-| noise | 3 | 10.9 min | 248 s | 3 min |
-| thd_narrow | 3 | 10.6 min | 226 s | 2 min |
-| thd_wide | 3 | 8.9 min | 193 s | 3 min |
-| headroom | 3 | 6.5 min | 137 s | 1.5 min |
-| flow | 1 | 1.7 min | 102 s | 1 min |
-| supply | 1 | 1.1 min | 63 s | 0.4 min |
-| mult_noise | 3 | 0.2 min | 4 s | 0.1 min |
-| logic | 1 | 0.0 min | 2 s | 0 min |
+| ac | 123 | 181.8 min | 105 s | 28 min |
+| stability | 3 | 44.0 min | 887 s | 10 min |
+| function | 3 | 32.9 min | 679 s | 26 min |
+| wake_narrow | 3 | 23.2 min | 479 s | 16 min |
+| wake_wide | 3 | 15.7 min | 328 s | 11 min |
+| wake_noiref | 3 | 13.7 min | 284 s | 9 min |
+| settle_narrow | 10 | 12.5 min | 79 s | 9 min |
+| settle_wide | 10 | 11.7 min | 73 s | 9 min |
+| powerdown | 1 | 8.8 min | 526 s | 6 min |
+| model | 3 | 4.8 min | 108 s | 5 min |
+| noise | 3 | 4.2 min | 99 s | 3 min |
+| thd_narrow | 3 | 3.8 min | 80 s | 2 min |
+| thd_wide | 3 | 3.5 min | 75 s | 3 min |
+| headroom | 3 | 1.9 min | 39 s | 1.5 min |
+| flow | 1 | 0.8 min | 49 s | 1 min |
+| supply | 1 | 0.4 min | 25 s | 0.4 min |
+| mult_noise | 3 | 0.1 min | 2 s | 0.1 min |
+| logic | 1 | 0.0 min | 1 s | 0 min |
 
 ## Running it
 
@@ -173,7 +174,7 @@ The layout key of the multiplier is set in `signoff/matkap.toml`, so the filter 
 | ss, wcs, 3.6 V, 1.08 V, 0 C | 4.70 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | 2.050, 20.28, 0.1011 | 42.0 kHz, 4.19 kHz, 0.0998, 0.73 and 0.71 | ready 3.90 us, diff 7.3e-05 mV |
 | ff, bcs, 3.0 V, 1.32 V, 100 C | 2.71 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | 2.060, 20.20, 0.1020 | 60.2 kHz, 5.97 kHz, 0.0992, 0.71 and 0.67 | ready 3.90 us, diff 7.6e-05 mV |
 
-Every level shifter held its output low with vddl absent, and its static current stayed at 1.5 nA or less. Each of the wakes at the two crossings with the supplies apart raised ready and settled. The table was not run again after the narrow copy's compensation changed (design review, M3 and M4), so its mult_ac and ac columns describe the circuit of commit a0b3516. The cutoff ratio under mismatch at the crossing ff, bcs, 3.0 V, 1.08 V, 100 C is a row of the sign-off since, ratio_mismatch_hot_low_supply.
+Every level shifter held its output low with vddl absent, and its static current stayed at 1.5 nA or less. Each of the wakes at the two crossings with the supplies apart raised ready and settled. The table was not run again after the narrow copy's compensation and the follower amplifier's fold sinks changed (design review, M3 to M5), so its mult_ac and ac columns describe the circuit of commit a0b3516. The cutoff ratio under mismatch at the crossing ff, bcs, 3.0 V, 1.08 V, 100 C is a row of the sign-off since, ratio_mismatch_hot_low_supply.
 
 The headroom bench ran at the slow and fast corners with vcm at the ends of its range:
 

@@ -79,36 +79,36 @@ Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, an
 
 ## Performance
 
-The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit 2a72d92 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads, except in the headroom and mult_noise benches, which name the multiplier's devices and run its schematic. The stability bench cuts its loops in the extraction, with the couplings under 0.5 fF moved to ground. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples. The rows marked "not measured" had no figure in that run: wake_narrow and function stopped at slow with "timestep too small", and the stability bench had not finished after 30 minutes; the README's Results section gives what the fixed benches printed since.
+The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit d4904f5 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads, except in the headroom and mult_noise benches, which name the multiplier's devices and run its schematic. The stability bench cuts its loops in the extraction, with the couplings under 0.5 fF moved to ground. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| ratio | >= 0.097, <= 0.103 |  | 0.09921 | 0.09935 | 0.0991 | extracted mult, other cells schematic |
-| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09823 to 0.09997 (20 samples) |  |  | extracted mult, other cells schematic |
-| cutoff_wide | >= 32500, <= 67500 | Hz | 5.041e+04 | 4.212e+04 | 6.057e+04 | extracted mult, other cells schematic |
-| cutoff_narrow | >= 3250, <= 6750 | Hz | 5001 | 4184 | 6002 | extracted mult, other cells schematic |
-| q_wide | >= 0.6, <= 0.85 |  | 0.7252 | 0.7294 | 0.7146 | extracted mult, other cells schematic |
-| q_narrow | >= 0.6, <= 0.85 |  | 0.696 | 0.7046 | 0.6702 | extracted mult, other cells schematic |
-| thd_wide | <= -50 | dBc | -103 | -93.83 | -108.5 | extracted mult, other cells schematic |
-| thd_narrow | <= -50 | dBc | -94.3 | -78.06 | -101.7 | extracted mult, other cells schematic |
+| ratio | >= 0.097, <= 0.103 |  | 0.0992 | 0.09934 | 0.09911 | extracted mult, other cells schematic |
+| ratio_mismatch | >= 0.097, <= 0.103 |  | 0.09843 to 0.1002 (20 samples) |  |  | extracted mult, other cells schematic |
+| cutoff_wide | >= 32500, <= 67500 | Hz | 5.039e+04 | 4.21e+04 | 6.055e+04 | extracted mult, other cells schematic |
+| cutoff_narrow | >= 3250, <= 6750 | Hz | 4999 | 4182 | 6000 | extracted mult, other cells schematic |
+| q_wide | >= 0.6, <= 0.85 |  | 0.7253 | 0.7295 | 0.7147 | extracted mult, other cells schematic |
+| q_narrow | >= 0.6, <= 0.85 |  | 0.6962 | 0.7047 | 0.6704 | extracted mult, other cells schematic |
+| thd_wide | <= -50 | dBc | -103 | -93.82 | -108.5 | extracted mult, other cells schematic |
+| thd_narrow | <= -50 | dBc | -94.36 | -78.03 | -102 | extracted mult, other cells schematic |
 | wake_wide_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
-| wake_wide_diff | <= 2 | mV | 0.0001031 | 0.0001008 | 5.182e-05 | extracted mult, other cells schematic |
-| wake_wide_cm | <= 20 | mV | 0.002689 | 0.0244 | 0.001918 | extracted mult, other cells schematic |
-| wake_narrow_ready | <= 5 | us |  |  |  | not measured |
-| wake_narrow_diff | <= 2 | mV |  |  |  | not measured |
-| wake_narrow_cm | <= 20 | mV |  |  |  | not measured |
-| active_current | <= 1.1 | mA | 0.7311 |  |  | extracted mult, other cells schematic |
-| powerdown_current | <= 2 | uA |  |  | 1.329 | extracted mult, other cells schematic |
-| function_pass_typ | >= -1, <= 1 | dB | -0.02215 |  |  | extracted mult, other cells schematic |
-| function_stop_typ | <= -30 | dB | -39.97 |  |  | extracted mult, other cells schematic |
-| function_pass | >= -1, <= 1 | dB |  |  |  | not measured |
-| function_stop | <= -30 | dB |  |  |  | not measured |
-| ota_dm_pm | >= 45 | deg |  |  |  | not measured |
-| ota_cm_pm | >= 45 | deg |  |  |  | not measured |
-| mult_pm | >= 45 | deg |  |  |  | not measured |
-| noise | <= 250 (stretch) | uV | 916.7 | 951.8 | 916.4 | extracted mult, other cells schematic |
-| model_cutoff_wide | <= 3 | % | 0.326 | 0.249 | 0.455 | model against extracted mult, other cells schematic |
-| model_cutoff_narrow | <= 3 | % | 0.117 | 0.08 | 0.238 | model against extracted mult, other cells schematic |
+| wake_wide_diff | <= 2 | mV | 3.922e-05 | 0.0001425 | 8.433e-05 | extracted mult, other cells schematic |
+| wake_wide_cm | <= 20 | mV | 0.002891 | 0.02493 | 0.00198 | extracted mult, other cells schematic |
+| wake_narrow_ready | <= 5 | us | 3.901 | 3.901 | 3.9 | extracted mult, other cells schematic |
+| wake_narrow_diff | <= 2 | mV | 0.0001276 | 6.972e-05 | 0.0001127 | extracted mult, other cells schematic |
+| wake_narrow_cm | <= 20 | mV | 0.0348 | 0.03425 | 0.04323 | extracted mult, other cells schematic |
+| active_current | <= 1.1 | mA | 0.7309 |  |  | extracted mult, other cells schematic |
+| powerdown_current | <= 2 | uA |  |  | 1.328 | extracted mult, other cells schematic |
+| function_pass_typ | >= -1, <= 1 | dB | -0.02214 |  |  | extracted mult, other cells schematic |
+| function_stop_typ | <= -30 | dB | -39.98 |  |  | extracted mult, other cells schematic |
+| function_pass | >= -1, <= 1 | dB | -0.02214 | -0.1005 | -0.0158 | extracted mult, other cells schematic |
+| function_stop | <= -30 | dB | -39.98 | -43.13 | -36.36 | extracted mult, other cells schematic |
+| ota_dm_pm | >= 45 | deg | 73.9 | 78.25 | 68.54 | extracted mult (probe variant), other cells schematic |
+| ota_cm_pm | >= 45 | deg | 60.38 | 64.17 | 55.02 | extracted mult (probe variant), other cells schematic |
+| mult_pm | >= 45 | deg | 63.16 | 65.83 | 62.33 | extracted mult (probe variant), other cells schematic |
+| noise | <= 250 (stretch) | uV | 916.7 | 951.7 | 916.4 | extracted mult, other cells schematic |
+| model_cutoff_wide | <= 3 | % | 0.324 | 0.249 | 0.456 | model against extracted mult, other cells schematic |
+| model_cutoff_narrow | <= 3 | % | 0.118 | 0.082 | 0.249 | model against extracted mult, other cells schematic |
 | logic_failures | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | logic_unknowns | <= 0 |  | 0 |  |  | RTL and mapped netlist, Icarus |
 | flow_violations | <= 0 |  | 0 |  |  | routed sequencer, OpenROAD |
@@ -116,21 +116,22 @@ The table gives every row of the specification and of the project at the sign-of
 | flow_hold_slow | >= 0 | ns | 0.4243 |  |  | routed sequencer, OpenROAD |
 | flow_setup_fast | >= 0 | ns | 9.526 |  |  | routed sequencer, OpenROAD |
 | flow_hold_fast | >= 0 | ns | 0.1452 |  |  | routed sequencer, OpenROAD |
-| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09772 to 0.09936 (20 samples) | extracted mult, other cells schematic |
-| memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.138 | schematic (multiplier's probe variant) |
+| ratio_mismatch_60 | >= 0.097, <= 0.103 |  | 0.09842 to 0.1003 (60 samples) |  |  | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
+| memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.139 | schematic (multiplier's probe variant) |
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
-| headroom_wide | >= 0.2 | V | 0.2486 | 0.2279 | 0.2078 | schematic (multiplier's probe variant) |
-| headroom_narrow | >= 0.2 | V | 0.2487 | 0.2426 | 0.2132 | schematic (multiplier's probe variant) |
-| wake_wide_diff_mismatch | <= 2 | mV | 0.1108 to 3.807 (10 samples) |  |  | extracted mult, other cells schematic |
-| wake_narrow_diff_mismatch | <= 2 | mV | 3.285 to 41.71 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_wide | <= 10 | mV | 0.7392 to 7.054 (10 samples) |  |  | extracted mult, other cells schematic |
-| offset_narrow | <= 10 | mV | 0.06089 to 5.401 (10 samples) |  |  | extracted mult, other cells schematic |
+| headroom_wide | >= 0.2 | V | 0.2461 | 0.2279 | 0.208 | schematic (multiplier's probe variant) |
+| headroom_narrow | >= 0.2 | V | 0.2419 | 0.2426 | 0.2131 | schematic (multiplier's probe variant) |
+| wake_wide_diff_mismatch | <= 2 | mV | 0.3488 to 3.876 (10 samples) |  |  | extracted mult, other cells schematic |
+| wake_narrow_diff_mismatch | <= 2 | mV | 2.864 to 21.83 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_wide | <= 10 | mV | 0.7806 to 7.847 (10 samples) |  |  | extracted mult, other cells schematic |
+| offset_narrow | <= 10 | mV | 0.7839 to 7.221 (10 samples) |  |  | extracted mult, other cells schematic |
 
 ### Frequency response
 
 ![Magnitude response of both ranges at the three corners](response.png)
 
-Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit 2a72d92. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0994 at the three corners, 0.0982 to 0.1000 over 20 mismatch samples at typical and 0.0977 to 0.0994 over 20 samples at ff, bcs, 3.0 V, 100 C (CI run of commit 2a72d92). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.6 dB at 1.59 MHz at typical (-38.7 dB at 1.66 MHz at slow, -29.3 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
+Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit 2a72d92. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0993 at the three corners, 0.0984 to 0.1003 over 60 mismatch samples at typical and 0.0980 to 0.0998 over 60 samples at ff, bcs, 3.0 V, 100 C (CI run of commit d4904f5, multiplier extracted). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.6 dB at 1.59 MHz at typical (-38.7 dB at 1.66 MHz at slow, -29.3 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
 
 ### Wake-up
 
@@ -146,7 +147,7 @@ The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz rang
 
 ### Noise
 
-The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 917 uV at typ, 952 uV at slow, 916 uV at fast in the CI run of commit 2a72d92, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
+The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 917 uV at typ, 952 uV at slow, 916 uV at fast in the CI run of commit d4904f5, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
 
 | Rank | Multiplier | Device | Output noise |
 |---|---|---|---|
@@ -154,13 +155,13 @@ The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .n
 | 2 | xbq.xi2.xmn | MB1 | 271.4 uV |
 | 3 | xbq.xi2.xmp | MB12 | 259.9 uV |
 | 4 | xbq.xi2.xmn | MB12 | 259.9 uV |
-| 5 | xbq.xi1.xmp | MB1 | 197.1 uV |
+| 5 | xbq.xi1.xmn | MB1 | 197.1 uV |
 
 The return-current memory's sampled noise current is estimated by the mult_noise bench from .noise of the memory gate in hold times the memory's transconductance: 4.03 nA at typ, 2.90 nA at slow, 7.14 nA at fast, against the 0.5 nA of the plan's memory error budget (a stretch row).
 
 ### Power-down current
 
-The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit 2a72d92: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.027 uA. The active current is 0.731 mA at 3.3 V, typical.
+The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit d4904f5: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.027 uA. The active current is 0.731 mA at 3.3 V, typical.
 
 ### Crossings of the operating ranges
 
@@ -175,7 +176,7 @@ The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz c
 | ss, wcs, 3.6 V, 1.08 V, 0 C | 4.70 ns | 10.18 uA | 87.8 dB, 12.9 MHz, 61 deg | 2.050, 20.28, 0.1011 | 42.0 kHz, 4.19 kHz, 0.0998, 0.73 and 0.71 | ready 3.90 us, diff 7.3e-05 mV |
 | ff, bcs, 3.0 V, 1.32 V, 100 C | 2.71 ns | 10.19 uA | 84.1 dB, 12.1 MHz, 50 deg | 2.060, 20.20, 0.1020 | 60.2 kHz, 5.97 kHz, 0.0992, 0.71 and 0.67 | ready 3.90 us, diff 7.6e-05 mV |
 
-Every level shifter held its output low with vddl absent, and its static current stayed at 1.5 nA or less. Each of the wakes at the two crossings with the supplies apart raised ready and settled. The table was not run again after the narrow copy's compensation changed, so its mult_ac and ac columns describe the circuit of commit a0b3516. The cutoff ratio under mismatch at ff, bcs, 3.0 V, 1.08 V, 100 C is the sign-off row ratio_mismatch_hot_low_supply (Performance).
+Every level shifter held its output low with vddl absent, and its static current stayed at 1.5 nA or less. Each of the wakes at the two crossings with the supplies apart raised ready and settled. The table was not run again after the narrow copy's compensation and the follower amplifier's fold sinks changed, so its mult_ac and ac columns describe the circuit of commit a0b3516. The cutoff ratio under mismatch at ff, bcs, 3.0 V, 1.08 V, 100 C is the sign-off row ratio_mismatch_hot_low_supply (Performance).
 
 The headroom bench ran at the slow and fast corners with vcm at the ends of its range:
 
@@ -192,18 +193,18 @@ With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at s
 
 `model/matkap_model.sv` is a real-number SystemVerilog model of the whole IP for chip simulations, with the IP's pins (real inputs and outputs for the analog ones) and the sequencer's RTL inside. Each integrator is w0/s with a zero that stands for the multiplier's loss angle, and the hold mode is a fast pole that takes the output to the filter's DC point. Its parameters come from block simulations at the corner you simulate: the multiplier's Ceq and loss angle from its `mult_ac` circuit, extracted, the OTA's gain and unity-gain frequency, the rppd values and the filter's hold-mode pole. The `model` bench of `signoff/matkap.toml` computes them, runs the model with a stepped sine around each cutoff, and compares its -3 dB points with the whole filter's .ac at the same corner. Each run leaves the parameters in `parameters.svh` of its run folder, as defparam lines that a testbench can include beside its instance `dut` of the model (`model/record_tb.sv` shows how).
 
-The figures of the `model` bench in the CI run of commit 2a72d92 (model against the filter with the multiplier extracted):
+The figures of the `model` bench in the CI run of commit d4904f5 (model against the filter with the multiplier extracted):
 
 | Corner | Range | Model cutoff | Transistor cutoff | Error | Model f0 | Model Q | Lag | Wake |
 |---|---|---|---|---|---|---|---|---|
-| typ | 50 kHz | 50239 Hz | 50403 Hz | 0.33 % | 48597 Hz | 0.754 | 0.0652 us | 3.85 us |
-| typ | 5 kHz | 4995 Hz | 5001 Hz | 0.12 % | 4956 Hz | 0.751 | 1.16 us | 3.90 us |
-| slow | 50 kHz | 42006 Hz | 42111 Hz | 0.25 % | 40477 Hz | 0.754 | 0.0650 us | 3.85 us |
-| slow | 5 kHz | 4181 Hz | 4184 Hz | 0.08 % | 4116 Hz | 0.751 | 1.16 us | 3.87 us |
-| fast | 50 kHz | 60288 Hz | 60564 Hz | 0.46 % | 58860 Hz | 0.755 | 0.0753 us | 3.85 us |
-| fast | 5 kHz | 5988 Hz | 6002 Hz | 0.24 % | 6080 Hz | 0.751 | 1.41 us | 3.81 us |
+| typ | 50 kHz | 50223 Hz | 50386 Hz | 0.32 % | 48578 Hz | 0.754 | 0.0650 us | 3.85 us |
+| typ | 5 kHz | 4993 Hz | 4998 Hz | 0.12 % | 4953 Hz | 0.751 | 1.16 us | 3.84 us |
+| slow | 50 kHz | 41993 Hz | 42098 Hz | 0.25 % | 40461 Hz | 0.754 | 0.0648 us | 3.85 us |
+| slow | 5 kHz | 4179 Hz | 4182 Hz | 0.08 % | 4114 Hz | 0.751 | 1.16 us | 3.86 us |
+| fast | 50 kHz | 60268 Hz | 60543 Hz | 0.46 % | 58835 Hz | 0.755 | 0.0752 us | 3.85 us |
+| fast | 5 kHz | 5985 Hz | 6000 Hz | 0.25 % | 6077 Hz | 0.751 | 1.40 us | 3.87 us |
 
-f0 and Q are those of the model's pole pair before the integrators' zeros. The zeros stand for the multiplier's loss angle (1.39 degrees at 50 kHz and 2.11 degrees at 5 kHz at typical, from mult_ac), which damps the response near the cutoff, so the Q seen at the output falls from the pole pair's 0.75 to about the 0.72 that the ac bench reads. The wake time is the model's, from en to ready, and the hold-mode pole (TAU_HOLD) is read from the filter's .ac in hold: 0.375 us at typ, 0.452 us at slow, 0.308 us at fast.
+f0 and Q are those of the model's pole pair before the integrators' zeros. The zeros stand for the multiplier's loss angle (1.39 degrees at 50 kHz and 2.10 degrees at 5 kHz at typical, from mult_ac), which damps the response near the cutoff, so the Q seen at the output falls from the pole pair's 0.75 to about the 0.72 that the ac bench reads. The wake time is the model's, from en to ready, and the hold-mode pole (TAU_HOLD) is read from the filter's .ac in hold: 0.375 us at typ, 0.452 us at slow, 0.308 us at fast.
 
 ![Telemetry record through the model](record.png)
 
@@ -221,12 +222,12 @@ These rows are missed and stand in `signoff/pending` with their reasons and best
 
 | Row | Limit | Figure | Cause |
 |---|---|---|---|
-| wake_wide_diff_mismatch | 2 mV | 0.111 mV to 3.81 mV over 10 samples | the return-current memory starts cold at each wake and has not settled when az falls |
-| wake_narrow_diff_mismatch | 2 mV | 3.28 mV to 41.7 mV over 10 samples | the same, with the narrow range's larger copy gain |
+| wake_wide_diff_mismatch | 2 mV | 0.349 mV to 3.88 mV over 10 samples | the return-current memory starts cold at each wake and has not settled when az falls |
+| wake_narrow_diff_mismatch | 2 mV | 2.86 mV to 21.8 mV over 10 samples | the same, with the narrow range's larger copy gain |
 | headroom at vcm of 0.9 V | 0.2 V | 0.109 V at fast, 0.148 V at slow | the trough of S is too low for the cascode at S and its fold sink together |
 | noise (stretch) | 250 uV | 917 uV at typ, 952 uV at slow, 916 uV at fast | flicker noise of the multipliers' bias mirrors |
 | memory_noise (stretch) | 0.5 nA | 4.03 nA at typ, 2.90 nA at slow, 7.14 nA at fast | the memory's sampled thermal noise, an estimate from .noise |
 
-The two mismatch rows of the wake had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit 2a72d92. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
+The two mismatch rows of the wake had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit d4904f5. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
 
 The 5 kHz range's stop band rises to -35.6 dB at 1.59 MHz at typical and -29.3 dB at 1.2 MHz at fast (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.
