@@ -131,19 +131,19 @@ The table gives every row of the specification and of the project at the sign-of
 
 ![Magnitude response of both ranges at the three corners](response.png)
 
-Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit 2a72d92. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0993 at the three corners, 0.0984 to 0.1003 over 60 mismatch samples at typical and 0.0980 to 0.0998 over 60 samples at ff, bcs, 3.0 V, 100 C (CI run of commit d4904f5, multiplier extracted). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.6 dB at 1.59 MHz at typical (-38.7 dB at 1.66 MHz at slow, -29.3 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
+Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit d4904f5. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0993 at the three corners, 0.0984 to 0.1003 over 60 mismatch samples at typical and 0.0980 to 0.0998 over 60 samples at ff, bcs, 3.0 V, 100 C (CI run of commit d4904f5, multiplier extracted). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.9 dB at 1.59 MHz at typical (-39.0 dB at 1.66 MHz at slow, -29.5 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
 
 ### Wake-up
 
 ![Wake-up of both outputs with ready](wake.png)
 
-Both outputs of the 50 kHz and the 5 kHz range with zero input, and ready, from the wake_wide and wake_narrow benches at typical (extracted multiplier, other cells schematic, the mapped sequencer at vddl), single runs of `signoff sim` by `make plots` on commit fa2fb08. The supplies ramp up at 0 us and en rises at 0.3 us. The outputs rise to vcm when pd_n rises, settle in hold, and ready rises at 4.2 us, 3.9 us after en. The four output traces lie on top of each other, because with zero input the outputs of both ranges sit at vcm.
+Both outputs of the 50 kHz and the 5 kHz range with zero input, and ready, from the wake_wide and wake_narrow benches at typical (extracted multiplier, other cells schematic, the mapped sequencer at vddl), single runs of `signoff sim` by `make plots` on commit d4904f5. The supplies ramp up at 0 us and en rises at 0.3 us. The outputs rise to vcm when pd_n rises, settle in hold, and ready rises at 4.2 us, 3.9 us after en. The four output traces lie on top of each other, because with zero input the outputs of both ranges sit at vcm.
 
 ### Distortion
 
 ![Output spectrum at one fifth of each cutoff](thd.png)
 
-The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz range and at 1 kHz in the 5 kHz range, from the thd_wide and thd_narrow benches at typical (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit fa2fb08. Each bin is the projection of the differential output on a multiple of half the tone over the THD window of two periods, so the bins between the harmonics show the floor of that projection (about -100 dBc in the 5 kHz range).
+The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz range and at 1 kHz in the 5 kHz range, from the thd_wide and thd_narrow benches at typical (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit d4904f5. Each bin is the projection of the differential output on a multiple of half the tone over the THD window of two periods, so the bins between the harmonics show the floor of that projection (about -100 dBc in the 5 kHz range).
 
 ### Noise
 
@@ -230,4 +230,4 @@ These rows are missed and stand in `signoff/pending` with their reasons and best
 
 The two mismatch rows of the wake had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit d4904f5. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
 
-The 5 kHz range's stop band rises to -35.6 dB at 1.59 MHz at typical and -29.3 dB at 1.2 MHz at fast (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.
+The 5 kHz range's stop band rises to -35.9 dB at 1.59 MHz at typical and -29.5 dB at 1.2 MHz at fast (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.
