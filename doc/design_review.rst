@@ -190,7 +190,7 @@ table.
      - At 5 kHz the fold sinks MA5, MA6 carry 7 times the pairs' current;
        their mismatch steered one follower 0.1 V off balance, ratio 0.0967.
      - MA5, MA6 of 32 by 4 um, split A B B A.
-     - ratio_mismatch_60, ratio_mismatch_hot_low_supply (60 samples).
+     - ratio_mismatch_60, ratio_mismatch_hot_low_supply_60.
 
 .. list-table:: Review of the first cut
    :header-rows: 1

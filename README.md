@@ -96,11 +96,11 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | offset_wide | <= 10 | mV | 0.7806 to 7.847 (10 samples) |  |  | extracted mult, other cells schematic |
 | offset_narrow | <= 10 | mV | 0.7839 to 7.221 (10 samples) |  |  | extracted mult, other cells schematic |
 
-Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the stability bench of that run, mult_pm, the least margin of the multipliers' inner loops, is 63.2, 65.8 and 62.3 degrees at typ, slow and fast (the s-side copy follower), with the narrow copy at 62.7 degrees or more and the follower at 84.0 degrees or more, and the loop through the multipliers at the summing nodes has no unity crossing: its largest gain is -4.36, -2.54 and -8.60 dB at typ, slow and fast (second integrator, narrow range). The OTAs cross unity at 12.5 MHz to 13.3 MHz. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_60 and ratio_mismatch_hot_low_supply are rows of the project's own beside the specification's ratio_mismatch: the first takes 60 mismatch samples at typical instead of 20, the second the same 60 samples at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most.
+Noise and memory_noise are stretch rows and gate nothing. memory_noise is an estimate, the noise on the memory gate while it is diode-connected in hold, from .noise, times the memory's transconductance (7.3 uS at typ): 4.03 nA at typ, 2.90 nA at slow and 7.14 nA at fast, against the bound of 0.5 nA in Matkap architecture ("DC error and the return-current memory"). The operating points of the benches without the sequencer are reached by ngspice's transient ramp (optran), and the sign-off notes that such a point may leave a node floating or unsettled; each of these benches prints op_drift_mv, the largest move of its slow nodes over the last 5 us of a 10 us run from that point. No separate check for floating nodes was run. In the stability bench of that run, mult_pm, the least margin of the multipliers' inner loops, is 63.2, 65.8 and 62.3 degrees at typ, slow and fast (the s-side copy follower), with the narrow copy at 62.7 degrees or more and the follower at 84.0 degrees or more, and the loop through the multipliers at the summing nodes has no unity crossing: its largest gain is -4.36, -2.54 and -8.60 dB at typ, slow and fast (second integrator, narrow range). The OTAs cross unity at 12.5 MHz to 13.3 MHz. The powerdown bench read its 1.33 uA at fast 2 us to 4 us after en fell, 1.30 uA from vddl and 0.026 uA from vdd, and 0.027 uA with vddl absent. ratio_mismatch_hot_low_supply, ratio_mismatch_60 and ratio_mismatch_hot_low_supply_60 are rows of the project's own beside the specification's ratio_mismatch: the first takes its 20 mismatch samples at ff with bcs passives, 3.0 V, vddl 1.08 V and 100 C, the crossing where the 5 kHz range's copy and follower lag most, the other two take 60 samples at typical and at that crossing, and each row of 60 shares its first 20 runs with the row of 20.
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit d4904f5 on this machine's 8 cores they were 2984 s and 374.7 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the ac bench, whose 123 runs (181.8 run-minutes) hold 60 mismatch samples at typical and 60 at ff, 3.0 V, 100 C for the rows ratio_mismatch_60 and ratio_mismatch_hot_low_supply, and the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (44.0 run-minutes for its 3 runs). The time of the same run differs from one CI run to the next on this machine: the run of commit 2a72d92 took 259 s for its longest ac run, this one 105 s. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 374.7 CPU-minutes would take about 187 minutes, well over the limit.
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit d4904f5 on this machine's 8 cores they were 2984 s and 374.7 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the ac bench, whose 123 runs (181.8 run-minutes) hold 60 mismatch samples at typical and 60 at ff, 3.0 V, 100 C for the rows ratio_mismatch_60 and ratio_mismatch_hot_low_supply_60, and the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (44.0 run-minutes for its 3 runs). The time of the same run differs from one CI run to the next on this machine: the run of commit 2a72d92 took 259 s for its longest ac run, this one 105 s. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 374.7 CPU-minutes would take about 187 minutes, well over the limit.
 
 Each lever below was timed by single runs of `signoff sim` before it was adopted, and the bench printed the same figures within the tolerance given in its commit message.
 
