@@ -413,8 +413,8 @@ table.
        failure notes on the faster operating point of the ac bench and on
        Newton from the narrow range's shared point), and no
        saving that keeps the figures for the wake, settle and thd benches.
-       The CI run of commit d4904f5 took 2984 s and
-       374.7 CPU-minutes, with the stability bench on the drawn
+       The CI run of commit e5d8a1f took 3167 s and
+       396.4 CPU-minutes, with the stability bench on the drawn
        extraction and 100 more ac runs (1854 s and 222.5 in the run of
        698087c), so the ceiling of 200 is still missed and ci_time stays
        pending. The compact
@@ -431,7 +431,7 @@ table.
        0.5 um by 0.5 um switch from the pd level shifter, and the
        multiplier's layout draws them. The memory gate gets none (T1). The
        bench reads 2 us to 4 us after en falls. At fast it reads 1.33 uA, 0.026 uA of it from
-       vdd (CI run of commit d4904f5).
+       vdd (CI run of commit e5d8a1f).
      - powerdown_current at fast, with its vdd and vddl parts.
    * - G4
      - In the narrow range the response rises again to -25.9 dB at 1.59 MHz
@@ -530,8 +530,8 @@ table.
      - serious
      - Each change was timed with one run before it was adopted, and the
        README keeps a target for each bench beside its measured cost. The
-       targets add up to 150 CPU-minutes. The CI run of commit d4904f5 took
-       374.7 CPU-minutes, above the ceiling, and ci_time stays pending.
+       targets add up to 150 CPU-minutes. The CI run of commit e5d8a1f took
+       396.4 CPU-minutes, above the ceiling, and ci_time stays pending.
      - ``.ci/run``'s CPU time; the README's cost table.
    * - T5
      - The ac, stability, noise and headroom benches start from the preset

@@ -48,7 +48,7 @@ You power the filter down by lowering en. pd_n falls, and the pd level shifter c
 
 ## Results
 
-The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit d4904f5 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench but two, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability bench runs the same extraction under the name of its probe variant, with its loops cut at devices found by their nets and the couplings under 0.5 fF moved to ground (Source "extracted mult (probe variant), other cells schematic"). The headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
+The table below was printed by `tclsh scripts/results_table.tcl` from `build/signoff/matkap/spec/values.csv` of the CI run of commit e5d8a1f (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench but two, the four multipliers are simulated as Magic extracts them from the drawn layout (capacitance only), and the OTAs, the bias block, the level shifters, the switches and the sequencer, which are not drawn, from their schematics (Source "extracted mult, other cells schematic"). The stability bench runs the same extraction under the name of its probe variant, with its loops cut at devices found by their nets and the couplings under 0.5 fF moved to ground (Source "extracted mult (probe variant), other cells schematic"). The headroom and mult_noise benches name the multiplier's devices, which the extraction renumbers, so they run its schematic under the probe variant's name (Source "schematic"). The model rows compare the real-number model with the whole filter's .ac, both at the corner of the row. The logic rows come from Icarus runs of the RTL and of the mapped netlist, and the flow rows from the routed sequencer at the kit's slow and fast Liberty corners; these two benches are run once, and their figures are listed under typ. The sign-off itself names every run "schematic", because some cell of it is; the Source column is set from the configuration by the script. A typical-corner cell with a range gives the least and greatest of the mismatch samples. Each row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,8 @@ The table below was printed by `tclsh scripts/results_table.tcl` from `build/sig
 | flow_setup_fast | >= 0 | ns | 9.526 |  |  | routed sequencer, OpenROAD |
 | flow_hold_fast | >= 0 | ns | 0.1452 |  |  | routed sequencer, OpenROAD |
 | ratio_mismatch_60 | >= 0.097, <= 0.103 |  | 0.09842 to 0.1003 (60 samples) |  |  | extracted mult, other cells schematic |
-| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09803 to 0.09954 (20 samples) | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply_60 | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
 | memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.139 | schematic (multiplier's probe variant) |
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
 | headroom_wide | >= 0.2 | V | 0.2461 | 0.2279 | 0.208 | schematic (multiplier's probe variant) |
@@ -100,7 +101,7 @@ Noise and memory_noise are stretch rows and gate nothing. memory_noise is an est
 
 ### Simulation cost
 
-`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit d4904f5 on this machine's 8 cores they were 2984 s and 374.7 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the ac bench, whose 123 runs (181.8 run-minutes) hold 60 mismatch samples at typical and 60 at ff, 3.0 V, 100 C for the rows ratio_mismatch_60 and ratio_mismatch_hot_low_supply_60, and the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (44.0 run-minutes for its 3 runs). The time of the same run differs from one CI run to the next on this machine: the run of commit 2a72d92 took 259 s for its longest ac run, this one 105 s. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 374.7 CPU-minutes would take about 187 minutes, well over the limit.
+`.ci/run` prints its wall time and the CPU time of the processes that it started. In the CI run of commit e5d8a1f on this machine's 8 cores they were 3167 s and 396.4 CPU-minutes, against 1854 s and 222.5 CPU-minutes in the run of commit 698087c. Most of the growth is the ac bench, whose 123 runs (191.5 run-minutes) hold 60 mismatch samples at typical and 60 at ff, 3.0 V, 100 C for the rows ratio_mismatch_60 and ratio_mismatch_hot_low_supply_60, and the stability bench, which since then cuts its loops in the drawn extraction instead of the schematic (44.7 run-minutes for its 3 runs). The time of the same run differs from one CI run to the next on this machine: the run of commit 2a72d92 took 259 s for its longest ac run, this one 130 s. The aim is 30 minutes and about 150 CPU-minutes, and the ceiling is 200 CPU-minutes, so that a machine with 2 cores finishes within the 120 minutes that CI allows. Both are missed, and ci_time stands in `signoff/pending`. Split over 2 cores, 396.4 CPU-minutes would take about 198 minutes, well over the limit.
 
 Each lever below was timed by single runs of `signoff sim` before it was adopted, and the bench printed the same figures within the tolerance given in its commit message.
 
@@ -112,25 +113,25 @@ Each lever below was timed by single runs of `signoff sim` before it was adopted
 
 These were tried and not adopted, each with its failure note: six faster operating points for the ac bench (a 100 ns step, a supply ramp, a 20 us pseudo-transient, the drift check first with a 2.5 us pseudo-transient after it, nodesets on all 981 nets with the extracted multiplier's nets taken from `signoff extract`, and a drift check run by uic from the sweep's own point), a truncation tolerance of 20, breakpoints ahead of rising clock edges only and KLU in the wake benches, and the pulls held on while bias_ok is low in wake_noiref, whose run time turned out to be its clock burst. thd_narrow now takes a 50 ns pseudo-transient step, because 200 ns stopped at fast once the pulls were added. The 56 transistors of the power-down pulls add to every bench. The next lever is the multiplier drawn compact. Its extraction holds 135 transistors and about 2,400 capacitors against 80 transistors in its schematic, and before the pulls an ac run at typical took 88 s extracted and 55 s on the schematic.
 
-The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit d4904f5, 8 runs at a time, one ngspice thread each (total 364 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
+The table sums, for each bench of `signoff/matkap.toml`, the time from the start to the end of each of its runs in the CI run of commit e5d8a1f, 8 runs at a time, one ngspice thread each (total 385 minutes), as `tclsh scripts/run_cost.tcl` prints it from the run folders. The last column is the target of each bench. The targets add up to 140 run-minutes and leave about 10 CPU-minutes of the 150 for the planted faults, the multiplier's sign-off, the build and the tests.
 
 | Bench | Runs | Sum of run times | Longest run | Target |
 |---|---|---|---|---|
-| ac | 123 | 181.8 min | 105 s | 28 min |
-| stability | 3 | 44.0 min | 887 s | 10 min |
-| function | 3 | 32.9 min | 679 s | 26 min |
-| wake_narrow | 3 | 23.2 min | 479 s | 16 min |
-| wake_wide | 3 | 15.7 min | 328 s | 11 min |
-| wake_noiref | 3 | 13.7 min | 284 s | 9 min |
-| settle_narrow | 10 | 12.5 min | 79 s | 9 min |
-| settle_wide | 10 | 11.7 min | 73 s | 9 min |
-| powerdown | 1 | 8.8 min | 526 s | 6 min |
-| model | 3 | 4.8 min | 108 s | 5 min |
-| noise | 3 | 4.2 min | 99 s | 3 min |
-| thd_narrow | 3 | 3.8 min | 80 s | 2 min |
-| thd_wide | 3 | 3.5 min | 75 s | 3 min |
-| headroom | 3 | 1.9 min | 39 s | 1.5 min |
-| flow | 1 | 0.8 min | 49 s | 1 min |
+| ac | 123 | 191.5 min | 130 s | 28 min |
+| stability | 3 | 44.7 min | 904 s | 10 min |
+| function | 3 | 34.5 min | 712 s | 26 min |
+| wake_narrow | 3 | 24.4 min | 506 s | 16 min |
+| wake_wide | 3 | 16.4 min | 342 s | 11 min |
+| wake_noiref | 3 | 15.9 min | 332 s | 9 min |
+| settle_narrow | 10 | 14.5 min | 94 s | 9 min |
+| settle_wide | 10 | 13.5 min | 86 s | 9 min |
+| powerdown | 1 | 9.0 min | 541 s | 6 min |
+| model | 3 | 5.1 min | 112 s | 5 min |
+| noise | 3 | 4.3 min | 100 s | 3 min |
+| thd_narrow | 3 | 4.0 min | 86 s | 2 min |
+| thd_wide | 3 | 3.7 min | 81 s | 3 min |
+| headroom | 3 | 2.2 min | 47 s | 1.5 min |
+| flow | 1 | 0.8 min | 48 s | 1 min |
 | supply | 1 | 0.4 min | 25 s | 0.4 min |
 | mult_noise | 3 | 0.1 min | 2 s | 0.1 min |
 | logic | 1 | 0.0 min | 1 s | 0 min |

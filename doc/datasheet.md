@@ -79,7 +79,7 @@ Lower en. The sequencer returns to power-down on the next cycles, pd_n falls, an
 
 ## Performance
 
-The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit d4904f5 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads, except in the headroom and mult_noise benches, which name the multiplier's devices and run its schematic. The stability bench cuts its loops in the extraction, with the couplings under 0.5 fF moved to ground. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
+The table gives every row of the specification and of the project at the sign-off's typical, slow and fast corners, which span 3.0 V to 3.6 V and 0 C to 100 C. The rows that are missed are listed again under Limitations. The table was printed by `tclsh scripts/results_table.tcl` from the sign-off's `values.csv` of the CI run of commit e5d8a1f (`.ci/run` on a clean clone with an empty HOME, 2026-12-26). In every bench the four multipliers are simulated as Magic extracts them from the drawn layout, and every other cell from its schematic with estimated wire loads, except in the headroom and mult_noise benches, which name the multiplier's devices and run its schematic. The stability bench cuts its loops in the extraction, with the couplings under 0.5 fF moved to ground. The logic and flow benches run once, and their figures are listed under typ. A typical-corner cell with a range gives the least and greatest of its mismatch samples.
 
 | Row | Limit | Unit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -117,7 +117,8 @@ The table gives every row of the specification and of the project at the sign-of
 | flow_setup_fast | >= 0 | ns | 9.526 |  |  | routed sequencer, OpenROAD |
 | flow_hold_fast | >= 0 | ns | 0.1452 |  |  | routed sequencer, OpenROAD |
 | ratio_mismatch_60 | >= 0.097, <= 0.103 |  | 0.09842 to 0.1003 (60 samples) |  |  | extracted mult, other cells schematic |
-| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply | >= 0.097, <= 0.103 |  |  |  | 0.09803 to 0.09954 (20 samples) | extracted mult, other cells schematic |
+| ratio_mismatch_hot_low_supply_60 | >= 0.097, <= 0.103 |  |  |  | 0.09801 to 0.09977 (60 samples) | extracted mult, other cells schematic |
 | memory_noise | <= 0.5 (stretch) | nA | 4.029 | 2.901 | 7.139 | schematic (multiplier's probe variant) |
 | wake_noiref | <= 0 |  | 0 | 0 | 0 | extracted mult, other cells schematic |
 | headroom_wide | >= 0.2 | V | 0.2461 | 0.2279 | 0.208 | schematic (multiplier's probe variant) |
@@ -131,7 +132,7 @@ The table gives every row of the specification and of the project at the sign-of
 
 ![Magnitude response of both ranges at the three corners](response.png)
 
-Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit d4904f5. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0993 at the three corners, 0.0984 to 0.1003 over 60 mismatch samples at typical and 0.0980 to 0.0998 over 60 samples at ff, bcs, 3.0 V, 100 C (CI run of commit d4904f5, multiplier extracted). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.9 dB at 1.59 MHz at typical (-39.0 dB at 1.66 MHz at slow, -29.5 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
+Both ranges at the typical, slow and fast corners, from the whole filter's .ac in the `model` bench (extracted multiplier, other cells schematic), single runs of `signoff sim` by `make plots` on commit d4904f5. The cutoff moves about -16 % and +20 % at the slow and fast corners, the untrimmed spread of rppd and MIM, while the ratio of the two cutoffs is 0.0991 to 0.0993 at the three corners, 0.0984 to 0.1003 over 60 mismatch samples at typical and 0.0980 to 0.0998 over 60 samples at ff, bcs, 3.0 V, 100 C (CI run of commit e5d8a1f, multiplier extracted). In the 5 kHz range the response rises again above about 300 kHz, to a peak of -35.9 dB at 1.59 MHz at typical (-39.0 dB at 1.66 MHz at slow, -29.5 dB at 1.2 MHz at fast), where the multiplier's copy loop runs out of gain and Ceq falls. Band-limit the input, or let the ADC's own anti-alias filter take that band, if signals near 1 MHz can reach the input.
 
 ### Wake-up
 
@@ -147,7 +148,7 @@ The output spectrum for a 1.0 Vpp differential sine at 10 kHz in the 50 kHz rang
 
 ### Noise
 
-The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 917 uV at typ, 952 uV at slow, 916 uV at fast in the CI run of commit d4904f5, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
+The integrated output noise up to 100 kHz in the 50 kHz range, estimated from .noise with the multipliers extracted, is 917 uV at typ, 952 uV at slow, 916 uV at fast in the CI run of commit e5d8a1f, against the specification's stretch figure of 250 uV, which gates nothing. The five largest contributors at typical are bias mirrors of the multipliers of the second integrator and of the first, from which the noise reaches the summing nodes through the copy and return paths. The noise bench prints them by their extracted names, and the table gives the schematic names, labelled by reading each extracted device's nets and size (MB1 sets vbp and MB12 sets vbpd, both 1.2/4 um NMOS).
 
 | Rank | Multiplier | Device | Output noise |
 |---|---|---|---|
@@ -161,7 +162,7 @@ The return-current memory's sampled noise current is estimated by the mult_noise
 
 ### Power-down current
 
-The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit d4904f5: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.027 uA. The active current is 0.731 mA at 3.3 V, typical.
+The powered-down current at the fast corner (ff, 3.6 V, 100 C) with the 10 MHz clock running is 1.33 uA against the specification's 2 uA, in the CI run of commit e5d8a1f: 1.30 uA from vddl (the sequencer's leakage and its clock gate) and 0.026 uA from vdd. It is averaged over 20 whole clock cycles 2 us to 4 us after en falls, once every bias node is at its rail. With vddl absent the filter draws 0.027 uA. The active current is 0.731 mA at 3.3 V, typical.
 
 ### Crossings of the operating ranges
 
@@ -193,7 +194,7 @@ With vcm at 0.9 V the headroom rows are missed: the cascode at S (MA8) and, at s
 
 `model/matkap_model.sv` is a real-number SystemVerilog model of the whole IP for chip simulations, with the IP's pins (real inputs and outputs for the analog ones) and the sequencer's RTL inside. Each integrator is w0/s with a zero that stands for the multiplier's loss angle, and the hold mode is a fast pole that takes the output to the filter's DC point. Its parameters come from block simulations at the corner you simulate: the multiplier's Ceq and loss angle from its `mult_ac` circuit, extracted, the OTA's gain and unity-gain frequency, the rppd values and the filter's hold-mode pole. The `model` bench of `signoff/matkap.toml` computes them, runs the model with a stepped sine around each cutoff, and compares its -3 dB points with the whole filter's .ac at the same corner. Each run leaves the parameters in `parameters.svh` of its run folder, as defparam lines that a testbench can include beside its instance `dut` of the model (`model/record_tb.sv` shows how).
 
-The figures of the `model` bench in the CI run of commit d4904f5 (model against the filter with the multiplier extracted):
+The figures of the `model` bench in the CI run of commit e5d8a1f (model against the filter with the multiplier extracted):
 
 | Corner | Range | Model cutoff | Transistor cutoff | Error | Model f0 | Model Q | Lag | Wake |
 |---|---|---|---|---|---|---|---|---|
@@ -228,6 +229,6 @@ These rows are missed and stand in `signoff/pending` with their reasons and best
 | noise (stretch) | 250 uV | 917 uV at typ, 952 uV at slow, 916 uV at fast | flicker noise of the multipliers' bias mirrors |
 | memory_noise (stretch) | 0.5 nA | 4.03 nA at typ, 2.90 nA at slow, 7.14 nA at fast | the memory's sampled thermal noise, an estimate from .noise |
 
-The two mismatch rows of the wake had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit d4904f5. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
+The two mismatch rows of the wake had three recorded attempts each (the first cut, the drawn multiplier and a fold that follows the tail). Their figures are from the CI run of commit e5d8a1f. The fix that the failure note on the wake under mismatch proposes, a preset of the memory once the bias is up and a faster memory loop, changes the wake-up sequence and is not built.
 
 The 5 kHz range's stop band rises to -35.9 dB at 1.59 MHz at typical and -29.5 dB at 1.2 MHz at fast (see Frequency response). No row of the specification bounds the stop band beyond ten times the cutoff, where function_stop holds.
