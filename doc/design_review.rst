@@ -343,10 +343,13 @@ table.
      - The specification asks for a script of the project's own that
        measures LU.b and the wide-line spacing.
      - serious
-     - None. The sign-off's DRC runs the kit's deck, which holds both rules,
-       on the drawn multiplier, and the project does not repeat a check that
-       the sign-off makes. The README states the deviation.
-     - drc of ``signoff/mult.toml``.
+     - None for the script. The kit's deck, which the sign-off's DRC runs,
+       flags an N+ area under LU.b only when no part of it lies within 20 um
+       of a tie, so it does not cover every part. The ties of each NMOS row
+       run the row's full height, which keeps the far ends of the 16 um
+       devices within 20 um. The README states the deviation.
+     - drc of ``signoff/mult.toml`` for the kit's deck. LU.b part by part
+       is not checked in CI.
    * - W2
      - A circuit fault in the drawn multiplier no longer reaches the
        extracted netlist that the benches simulate.

@@ -603,16 +603,20 @@ proc drop {channel net x y} {
     lappend stubs [list $channel $net $x $direction]
 }
 
-# Draw a tie strip of a row, 1 um wide
-proc strip {kind x y net channel} {
+# Draw a tie strip of a row, 1 um wide.
+# A substrate tie runs the whole height of its n row, because the far ends of the 16 um
+# devices would otherwise lie more than 20 um from every tie (LU.b).
+proc strip {kind x y height net channel} {
     if {$kind eq "n"} {
-        rect psd $x $y [expr {$x + 1.0}] [expr {$y + 2.0}]
-        rect psc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$y + 1.8}]
+        set top [expr {$y + max($height, 2.0)}]
+        rect psd $x $y [expr {$x + 1.0}] $top
+        rect psc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$top - 0.2}]
     } else {
-        rect nsd $x $y [expr {$x + 1.0}] [expr {$y + 2.0}]
-        rect nsc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$y + 1.8}]
+        set top [expr {$y + 2.0}]
+        rect nsd $x $y [expr {$x + 1.0}] $top
+        rect nsc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + 0.8}] [expr {$top - 0.2}]
     }
-    rect metal1 $x $y [expr {$x + 1.0}] [expr {$y + 2.0}]
+    rect metal1 $x $y [expr {$x + 1.0}] $top
     drop $channel $net [expr {$x + 0.5}] $y
 }
 
@@ -628,7 +632,7 @@ foreach {kind entries} $rows {
     foreach entry $entries {
         switch [lindex $entry 0] {
             tap {
-                strip $kind $x $base $body $below
+                strip $kind $x $base $height $body $below
                 set x [expr {$x + 1.0 + $gap}]
             }
             well {
@@ -638,7 +642,7 @@ foreach {kind entries} $rows {
                 }
                 set body [lindex $entry 1]
                 set well_start $x
-                strip $kind [expr {$x + 0.8}] $base $body $below
+                strip $kind [expr {$x + 0.8}] $base $height $body $below
                 set x [expr {$x + 1.8 + $gap}]
             }
             default {

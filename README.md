@@ -152,13 +152,13 @@ Four faults are planted as `[[fault]]` entries, each a patch in `tests/cases/` w
 
 ## Layout of the multiplier
 
-`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre, and the follower amplifier's fold sinks MA5 and MA6 into halves in the order A B B A. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. The twelve power-down switches sit at the right ends of the NMOS and PMOS bias rows, with taps of their own. Substrate ties surround the cell. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
+`layout/mult.tcl` draws the multiplier in Magic from the kit's sg13g2 device generators, each device placed at explicit coordinates and wired by Metal1 stubs to Metal2 tracks with Metal3 lines between them (`make layout` writes `build/layout/mult.gds`). The 54 rhigh units and their dummies sit in one row of 57, ordered so that R2, the wide R1 and the narrow R1 share the row's centre as centroid, the narrow R1 in the middle. C and Cf are eight units of one MIM, interleaved as `C Cf Cf C / Cf C C Cf`. The copy followers and their sinks are split into halves in the order N W F F W N about one centre, and the follower amplifier's fold sinks MA5 and MA6 into halves in the order A B B A. Each copy follower's body is tied to its own source, so they sit side by side in separate wells rather than in one. The twelve power-down switches sit at the right ends of the NMOS and PMOS bias rows, with taps of their own. Substrate ties surround the cell, and in each NMOS row every tie runs the row's full height, so that the far end of a 16 um device stays within the 20 um of LU.b. `signoff run signoff/mult.toml` checks its DRC, its LVS against `build/lvs/mult.spice` and ceq_ratio of its extracted netlist over 20 mismatch samples.
 
 ![Multiplier layout](doc/mult_layout.png)
 
 The picture is drawn from the GDS by `doc/mult_layout.tcl` (`make picture`).
 
-The specification asks for a script of the project's own that measures LU.b and the wide-line spacing. That script is not written. The sign-off's DRC runs the kit's deck, which holds both rules, on the drawn multiplier, and the project does not repeat a check that the sign-off makes.
+The specification asks for a script of the project's own that measures LU.b and the wide-line spacing. That script is not written. The sign-off's DRC runs the kit's KLayout deck on the drawn multiplier, but the deck's LU.b flags an N+ area only when no part of it lies within 20 um of a substrate tie. A far part of a long device therefore passes it, and CI does not measure LU.b part by part.
 
 The layout key of the multiplier is set in `signoff/matkap.toml`, so the filter benches simulate the four multipliers as Magic extracts them (capacitance only, about 2,400 parasitic capacitors each), without the schematic's wire-load estimates, and the filter's sign-off also runs DRC and LVS on the drawn multiplier. The stability bench runs a probe variant of the same extraction, which `make probes` writes from the netlist of `signoff extract`. It finds each device to cut by its nets (the gate of MN5 is the one on yn whose drain is on xn) and moves every coupling under 0.5 fF to ground at both of its nets, so each net keeps its total capacitance, because the 1,872 small couplings made each sweep eight times slower. The headroom bench reads VDS and VDSsat of named devices, and the mult_noise bench the memory's transconductance, so both run the multiplier's schematic under the name of its probe variant, which the sign-off does not replace. In single runs of `signoff sim` at typical on this machine, the ac bench took 88 s with the extracted multipliers and 55 s with the schematic.
 
