@@ -52,8 +52,10 @@ set num_threads=1
 * Limit the step to 1 us, which the narrow stretches take. The clock bursts and the wide range set
 * far shorter steps of their own. Against 0.5 us steps and a wide window of a whole period, the
 * figures at typical moved by at most 0.02 dB (pass), 0.15 dB (stop) and 0.1 mV (range change).
+* The print step is 50 ns. With 0.1 us, the run at typical stopped with "timestep too small" at iref,
+* on a clock edge of the range change's burst.
 save outp outn ready
-tran 0.1u $&tstop 0 1u uic
+tran 0.05u $&tstop 0 1u uic
 
 * Stop if the transient ended early, so that no figure is printed from a cut run
 let tlast = time[length(time)-1]

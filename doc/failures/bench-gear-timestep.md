@@ -19,3 +19,5 @@ With the extracted multipliers, the narrow-range wake at fast stopped the same w
 With the narrow copy's compensation grown to 0.80 pF (commit 4dab8ae), the CI run of commit 0cb7f80 stopped the wake with iref absent at slow again, 0.88 us into the run at xdut.xcore.xlspd.inb, with rshunt at 1 TOhm. In single runs at slow, gear stopped at 1.6 us at iref and a maximum step of 0.2 us stopped where the CI run did. Trapezoidal integration with trtol=1 reached the end in 613 s, and rshunt at 100 GOhm in 356 s, where the CI run of commit 698087c took 323 s at most. wake_noiref now sets rshunt to 100 GOhm, which draws 36 pA at most, and ready stayed low at typ, slow and fast (largest ready 0.030 V, 0.020 V and 0.045 V).
 
 With CY1 of 54 fF and CY3 of 0.41 pF (commit 2a72d92), the CI run of that commit stopped two benches at slow with "timestep too small": wake_narrow (gear) at iref 24.6 ns into the run, inside the 50 ns supply ramp, and function (trapezoidal) at xdut.xcore.xlspd.inb 0.614 us into the run. With rshunt at 100 GOhm the function run stopped at iref at 24.6 ns as well. The ideal reference source pulls its full 10 uA from iref from the first step, while the bias block's devices are still off, so iref is held only by 10 MOhm and 1 pF. Fix: the fixture ramps the reference current with the supplies over 50 ns where a deck sets irefrise=1, which function and wake_narrow do; the other decks keep the current there from the start. In single runs at slow both benches then reached their end (function_pass -0.099 dB, function_stop -43.1 dB), and in the CI run of commit aafd278 both reached their end at typ, slow and fast. Also tried at slow: gear with rshunt at 100 GOhm for wake_narrow, which went through, and gear for function, which had not finished after 30 minutes.
+
+In the CI run of commit ae0845a, the function bench at typical stopped 75.45 us into the run, on a falling clock edge of the range change's burst, with iref named. Its deck and netlists were the same as in the CI run of commit e5d8a1f, which reached the end (the multiplier's extraction was the same file), and every run of that CI took about 2.5 times as long, so it ran on another host. Single runs of the same deck at typical on that host: the unchanged deck stopped at the same time, and with a print step of 50 ns instead of 0.1 us it reached the end with pass_db -0.0222 dB and stop_db -39.98 dB, as in the run of commit e5d8a1f. Rshunt of 100 GOhm and 10 pF at iref also reached the end, but the first read pass_wide_db -0.008 dB against -0.012 dB with the 50 ns print step, and the second changes the shared fixture. The function bench now runs with a print step of 50 ns.
